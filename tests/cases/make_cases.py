@@ -1,0 +1,148 @@
+"""Writes the synthetic bench records that tests/test_extractors.py reads: python3 tests/cases/make_cases.py."""
+
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent
+LSB = 7.8125e-6
+ZERO = 250e-6
+PERIOD = 20e-9
+STEP = 10e-12
+
+
+def write(name, columns, note):
+    names = list(columns)
+    rows = np.column_stack([columns[key] for key in names])
+    with open(HERE / name, "w") as out:
+        out.write(" ".join(names) + "\n")
+        for row in rows:
+            out.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    print(f"{name}: {note}")
+
+
+def staircase(errors):
+    """Currents of codes 0 to 255 with INL errors (in LSB) at chosen codes, endpoints exact."""
+    currents = ZERO + np.arange(256) * LSB
+    for code, error in errors.items():
+        currents[code] += error * LSB
+    return currents
+
+
+def linearity(name, errors, note):
+    margins = np.linspace(0.1, 0.2, 256)
+    write(name, {"v-sweep": np.arange(256.0), "iout": staircase(errors), "source_margin": margins, "cascode_margin": margins / 2}, note)
+
+
+def edge(index):
+    return 10e-9 + index * PERIOD
+
+
+def ramp(time, changes, low, high):
+    """A logic waveform with 100 ps edges centred on the given times, starting low."""
+    level = np.full_like(time, low)
+    for when, rising in changes:
+        share = np.clip((time - when) / 100e-12 + 0.5, 0, 1)
+        level = np.where(time >= when - 50e-12, (low + (high - low) * share) if rising else (high - (high - low) * share), level)
+    return level
+
+
+def clocked(codes, response, fine):
+    """A clocked record: edges at 10 ns and every period after, codes changed on the falling edge, reset released at 5 ns.
+
+    The time step is 10 ps for 12 ns after each edge in fine and 200 ps elsewhere.
+    """
+    stop = (len(codes) + 0.6) * PERIOD
+    parts = [np.arange(0, stop, 200e-12)]
+    parts += [np.arange(edge(index), edge(index) + 12e-9, STEP) for index in fine]
+    parts += [edge(index) + offset for index in range(len(codes) + 1) for offset in (-50e-12, 50e-12)]
+    parts += [edge(index) - PERIOD / 2 + offset for index in range(len(codes) + 1) for offset in (-50e-12, 50e-12)]
+    time = np.unique(np.concatenate([np.ravel(part) for part in parts]))
+    time = time[time < stop]
+    changes = [(when, rising) for index in range(len(codes) + 1) for when, rising in ((edge(index), True), (edge(index) + PERIOD / 2, False))]
+    clock = ramp(time, changes, 0.0, 1.8)
+    reset = ramp(time, [(5e-9, True)], 0.0, 1.8)
+    code = np.zeros_like(time)
+    for index, value in enumerate(codes):
+        code[time >= edge(index) - PERIOD / 2] = value
+    return {"time": time, "iload": response(time), "clk": clock, "rst_n": reset, "code": code}
+
+
+def main():
+    linearity("linearity_ideal.txt", {}, "perfect staircase, DNL and INL 0, LSB 7.8125 uA")
+    linearity("linearity_inl_late.txt", {60: 0.3, 200: -0.5}, "INL +0.3 at 60 and -0.5 at 200; worst INL 0.5 at 200, worst DNL 0.5 at step 199")
+    linearity("linearity_inl_early.txt", {60: 0.5, 200: -0.3}, "INL +0.5 at 60 and -0.3 at 200; worst INL 0.5 at 60, worst DNL 0.5 at step 59")
+    down = staircase({})[::-1].copy()
+    write("linearity_falling.txt", {"v-sweep": np.arange(256.0), "iout": down, "source_margin": np.ones(256), "cascode_margin": np.ones(256)},
+          "current falls with code, a swapped sign")
+
+    # settling: exponential steps with tau 1 ns, so 0.5 LSB of a 255 LSB step is reached after ln(510) ns
+    codes = [0, 0, 255, 255, 255, 0, 0, 0]
+    tau = 1e-9
+
+    def settle(time):
+        level = np.full_like(time, ZERO)
+        up, down = edge(2), edge(5)
+        rising = (time >= up) & (time < down)
+        level[rising] = ZERO + 255 * LSB * (1 - np.exp(-(time[rising] - up) / tau))
+        falling = time >= down
+        start = ZERO + 255 * LSB * (1 - np.exp(-(down - up) / tau))
+        level[falling] = ZERO + (start - ZERO) * np.exp(-(time[falling] - down) / tau)
+        return level
+
+    write("step_exponential.txt", clocked(codes, settle, (2, 5)), "both steps settle in ln(510) = 6.2344 ns")
+
+    # glitch: 127 to 128 at edge 2, back at edge 5; t3 crosses 1.5 ns after each edge
+    codes = [127, 127, 128, 128, 128, 127, 127, 127]
+    delay = 1.5e-9
+
+    def register(time):
+        return ramp(time, [(edge(2) + delay, True), (edge(5) + delay, False)], 0.0, 1.8)
+
+    def clean(time):
+        current = np.full_like(time, ZERO + 127 * LSB)
+        current[(time >= edge(2) + delay) & (time < edge(5) + delay)] = ZERO + 128 * LSB
+        return current
+
+    def with_pulse(time):
+        # a triangle 2 ns wide and 50 uA high (10 mV at the load) after the up step: 10 pV s
+        current = clean(time)
+        start = edge(2) + 3e-9
+        inside = (time >= start) & (time <= start + 2e-9)
+        current[inside] += 50e-6 * (1 - np.abs(time[inside] - start - 1e-9) / 1e-9)
+        return current
+
+    for name, response, note in (("glitch_clean.txt", clean, "a clean 1 LSB step at the register crossing, 1.5 ns after the clock: 0 pV s"),
+                                 ("glitch_pulse.txt", with_pulse, "the same with a 10 pV s triangle after the up step")):
+        record = clocked(codes, response, (2, 5))
+        record["t3"] = register(record["time"])
+        record["bus_diff"] = np.where(response(record["time"]) > ZERO + 128.5 * LSB, 2e-3, 0.0)
+        write(name, record, note)
+
+    # function: each sample off the endpoint line by a known amount
+    codes = [0, 0, 255, 255, 127, 127, 128, 31, 32]
+    errors = {127: 0.25, 128: -0.4, 31: 0.1}
+
+    def staircase_response(time):
+        current = np.full_like(time, ZERO)
+        for index, code in enumerate(codes):
+            current[time >= edge(index) + 1e-9] = ZERO + (code + errors.get(code, 0)) * LSB
+        return current
+
+    write("function_sequence.txt", clocked(codes, staircase_response, ()), "worst error 0.4 LSB at code 128, full scale 2.0 mA")
+
+    # supply and temperature
+    vdd = np.array([1.62, 1.71, 1.80, 1.89, 1.98])
+    write("supply_spread.txt", {"v-sweep": vdd, "iout": 2.24e-3 + np.array([0, 0.1, 0.3, 0.2, 0.15]) * LSB}, "spread 0.3 LSB")
+    temp = np.arange(-40.0, 86.0, 5.0)
+    reference = np.full_like(temp, 50e-6)
+    write("tempco_code0.txt", {"temp-sweep": temp, "iout": np.full_like(temp, ZERO), "iref": reference}, "zero scale, flat")
+    full = ZERO + 255 * LSB * (1 + 0.008 * (temp - 25) / 125)
+    write("tempco_code255.txt", {"temp-sweep": temp, "iout": full, "iref": reference}, "full scale drifting 0.8 % over 125 C")
+    keep = temp != 25
+    write("tempco_no25_code0.txt", {"temp-sweep": temp[keep], "iout": np.full(keep.sum(), ZERO), "iref": reference[keep]}, "no 25 C point")
+    write("tempco_no25_code255.txt", {"temp-sweep": temp[keep], "iout": full[keep], "iref": reference[keep]}, "no 25 C point")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,187 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from withstanddac import linearity, spreads, transient
+from withstanddac.records import RecordError, read_table
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run(module, *arguments):
+    return subprocess.run([sys.executable, "-m", f"withstanddac.{module}", *map(str, arguments)], capture_output=True, text=True,
+                          cwd=Path(__file__).parent.parent)
+
+
+def printed(output):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines())}
+
+
+# static linearity
+
+def test_perfect_staircase():
+    found = linearity.figures(CASES / "linearity_ideal.txt")
+    assert found["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert found["inl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert found["lsb_ua"] == pytest.approx(7.8125, rel=1e-9)
+
+
+@pytest.mark.parametrize("case, code", [("linearity_inl_late.txt", 200), ("linearity_inl_early.txt", 60)])
+def test_worst_pick_in_either_order(case, code):
+    found = linearity.figures(CASES / case)
+    assert found["inl_lsb"] == pytest.approx(0.5, abs=1e-6)
+    assert found["inl_code"] == code
+    assert found["dnl_lsb"] == pytest.approx(0.5, abs=1e-6)
+    assert found["dnl_step"] in (code - 1, code)
+
+
+def test_signed_errors_against_the_endpoint_line():
+    currents = 250e-6 + np.arange(256) * 7.8125e-6
+    currents[10] += 0.25 * 7.8125e-6
+    dnl, inl = linearity.endpoint(currents)
+    assert inl[10] == pytest.approx(0.25)
+    assert dnl[9] == pytest.approx(0.25)
+    assert dnl[10] == pytest.approx(-0.25)
+
+
+def test_headroom_is_printed_at_the_listed_codes():
+    found = linearity.figures(CASES / "linearity_ideal.txt")
+    assert found["source_margin_mv_code255"] == pytest.approx(200, rel=1e-6)
+    assert found["cascode_margin_mv_code0"] == pytest.approx(50, rel=1e-6)
+
+
+def test_falling_staircase_fails():
+    with pytest.raises(RecordError, match="not above zero scale"):
+        linearity.figures(CASES / "linearity_falling.txt")
+
+
+def test_linearity_command_prints_figures():
+    done = run("linearity", CASES / "linearity_inl_late.txt")
+    assert done.returncode == 0
+    assert printed(done.stdout)["inl_lsb"] == pytest.approx(0.5, abs=1e-5)
+
+
+# unreadable records
+
+def test_truncated_record_fails(tmp_path):
+    lines = (CASES / "linearity_ideal.txt").read_text().splitlines()
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(lines[:200]) + "\n" + lines[200][:20] + "\n")
+    with pytest.raises(RecordError, match="fields where the header has"):
+        linearity.figures(cut)
+    done = run("linearity", cut)
+    assert done.returncode != 0 and "linearity:" in done.stderr
+
+
+def test_short_record_fails(tmp_path):
+    lines = (CASES / "linearity_ideal.txt").read_text().splitlines()
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(lines[:200]) + "\n")
+    with pytest.raises(RecordError, match="codes are not 0 to 255"):
+        linearity.figures(short)
+
+
+def test_garbled_record_fails(tmp_path):
+    lines = (CASES / "linearity_ideal.txt").read_text().splitlines()
+    lines[40] = lines[40].replace("e-04", "e-0x", 1)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError, match="not a number"):
+        linearity.figures(garbled)
+
+
+def test_missing_record_and_column_fail(tmp_path):
+    with pytest.raises(RecordError, match="no such record"):
+        read_table(tmp_path / "absent.txt", ["iout"])
+    with pytest.raises(RecordError, match="no column"):
+        read_table(CASES / "supply_spread.txt", ["scale", "iref"])
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(RecordError, match="empty"):
+        read_table(empty, ["iout"])
+
+
+# clocked records
+
+def test_settling_of_exponential_steps():
+    found = transient.step_figures(read_table(CASES / "step_exponential.txt", transient.BENCHES["step"][0]))
+    expected = math.log(510)
+    assert found["settle_up_ns"] == pytest.approx(expected, abs=0.02)
+    assert found["settle_down_ns"] == pytest.approx(expected, abs=0.02)
+
+
+def test_settling_counts_from_the_edge_and_needs_a_settled_end():
+    from withstanddac.waveforms import settling_time
+    time = np.linspace(0, 20e-9, 2001)
+    value = np.where(time < 5e-9, 0.0, 1.0)
+    assert settling_time(time, value, 4e-9, 20e-9, 1.0, 0.1) * 1e9 == pytest.approx(1.0, abs=0.02)
+    with pytest.raises(RecordError, match="still"):
+        settling_time(time, value, 4e-9, 20e-9, 2.0, 0.1)
+
+
+def test_clean_delayed_step_gives_no_glitch():
+    found = transient.glitch_figures(read_table(CASES / "glitch_clean.txt", transient.BENCHES["glitch"][0]), "t3")
+    assert found["glitch_pvs"] == pytest.approx(0, abs=0.02)
+
+
+def test_known_glitch_area_and_its_direction():
+    found = transient.glitch_figures(read_table(CASES / "glitch_pulse.txt", transient.BENCHES["glitch"][0]), "t3")
+    assert found["glitch_up_pvs"] == pytest.approx(10, abs=0.05)
+    assert found["glitch_down_pvs"] == pytest.approx(0, abs=0.02)
+    assert found["glitch_pvs"] == pytest.approx(10, abs=0.05)
+    assert found["bus_diff_peak_mv"] == pytest.approx(2, abs=1e-6)
+
+
+def test_glitch_step_is_placed_at_the_register_crossing():
+    from withstanddac.waveforms import glitch_area
+    time = np.linspace(0, 20e-9, 20001)
+    value = np.where(time < 6.5e-9, 0.0, 1.5625e-3)
+    assert glitch_area(time, value, 5e-9, 15e-9, 6.5e-9, 0.0, 1.5625e-3) * 1e12 == pytest.approx(0, abs=0.01)
+    # placed at the clock edge instead, the 1.5 ns wait would count as 2.34 pV s
+    assert glitch_area(time, value, 5e-9, 15e-9, 5e-9, 0.0, 1.5625e-3) * 1e12 == pytest.approx(2.344, abs=0.01)
+
+
+def test_function_error_and_full_scale():
+    found = transient.function_figures(read_table(CASES / "function_sequence.txt", transient.BENCHES["function"][0]))
+    assert found["error_lsb"] == pytest.approx(0.4, abs=1e-3)
+    assert found["full_scale_ma"] == pytest.approx(2.0, rel=1e-4)
+    assert found["samples"] == 9
+
+
+def test_truncated_clocked_record_fails(tmp_path):
+    lines = (CASES / "step_exponential.txt").read_text().splitlines()
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(lines[: len(lines) // 3]) + "\n")
+    with pytest.raises(RecordError):
+        transient.step_figures(read_table(cut, transient.BENCHES["step"][0]))
+    done = run("transient", "step", cut)
+    assert done.returncode != 0
+
+
+# supply and temperature
+
+def test_supply_spread():
+    table = read_table(CASES / "supply_spread.txt", ["scale", "iout"])
+    assert spreads.supply_shift(table["scale"], table["iout"]) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_supply_record_must_reach_both_ends():
+    vdd = np.array([1.62, 1.71, 1.80])
+    with pytest.raises(RecordError, match="supply 1.98"):
+        spreads.supply_shift(vdd, np.zeros(3))
+
+
+def test_tempco_drift():
+    done = run("spreads", "tempco", CASES / "tempco_code0.txt", CASES / "tempco_code255.txt")
+    assert done.returncode == 0
+    assert printed(done.stdout)["ratio_drift_pct"] == pytest.approx(0.8, abs=1e-4)
+
+
+def test_tempco_without_25_c_fails():
+    done = run("spreads", "tempco", CASES / "tempco_no25_code0.txt", CASES / "tempco_no25_code255.txt")
+    assert done.returncode != 0
+    assert "temperature 25" in done.stderr

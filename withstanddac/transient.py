@@ -1,0 +1,123 @@
+"""Figures of the clocked benches: function, step and glitch."""
+
+import sys
+
+import numpy as np
+
+from .records import RecordError, read_table, report
+from .waveforms import crossing, crossings, glitch_area, settling_time, window_mean
+
+LSB = 7.8125e-6
+LOAD = 200.0
+SETTLED = 2e-9
+GLITCH_WINDOW = 10e-9
+
+
+def clock_edges(time, clock):
+    """Times of the rising 50 % crossings of the clock."""
+    edges = crossings(time, clock, (clock.min() + clock.max()) / 2, rising=True)
+    if len(edges) < 2:
+        raise RecordError("fewer than two clock edges in the record")
+    return edges
+
+
+def periods(table):
+    """(edge, next edge, captured code) for every clock edge taken out of reset."""
+    time = table["scale"]
+    edges = clock_edges(time, table["clk"])
+    period = np.median(np.diff(edges))
+    held = []
+    for index, edge in enumerate(edges):
+        stop = edges[index + 1] if index + 1 < len(edges) else edge + period
+        if stop > time[-1] or np.interp(edge, time, table["rst_n"]) < table["rst_n"].max() / 2:
+            continue
+        code = float(np.interp(edge, time, table["code"]))
+        if abs(code - round(code)) > 0.01:
+            raise RecordError(f"the code at the edge at {edge:.4g} s is {code:.4g}, between two codes")
+        held.append((edge, stop, int(round(code))))
+    if not held:
+        raise RecordError("no clock edge out of reset")
+    return held
+
+
+def function_figures(table):
+    samples = [(code, window_mean(table["scale"], table["iload"], stop - SETTLED, stop)) for _, stop, code in periods(table)]
+    for end in (0, 255):
+        if end not in [code for code, _ in samples]:
+            raise RecordError(f"the sequence never holds code {end}")
+    zero = np.mean([current for code, current in samples if code == 0])
+    full = np.mean([current for code, current in samples if code == 255])
+    lsb = (full - zero) / 255
+    if not lsb > 0:
+        raise RecordError("full scale is not above zero scale")
+    errors = [abs(current - zero - code * lsb) / lsb for code, current in samples]
+    return {"error_lsb": max(errors), "full_scale_ma": 256 * lsb * 1e3, "zero_scale_ma": zero * 1e3, "samples": len(samples)}
+
+
+def transitions(held, first, second):
+    """Edges at which the captured code goes from first to second, each with the end of its hold."""
+    found = []
+    for index in range(1, len(held)):
+        if held[index - 1][2] == first and held[index][2] == second:
+            end = index
+            while end + 1 < len(held) and held[end + 1][2] == second:
+                end += 1
+            found.append((held[index][0], held[end][1]))
+    if not found:
+        raise RecordError(f"no step from code {first} to code {second}")
+    return found
+
+
+def step_figures(table):
+    held = periods(table)
+    time, current = table["scale"], table["iload"]
+    figures = {}
+    for name, first, second in (("settle_up_ns", 0, 255), ("settle_down_ns", 255, 0)):
+        worst = 0.0
+        for edge, stop in transitions(held, first, second):
+            final = window_mean(time, current, stop - SETTLED, stop)
+            worst = max(worst, settling_time(time, current, edge, stop, final, LSB / 2))
+        figures[name] = worst * 1e9
+    return figures
+
+
+def glitch_figures(table, line):
+    held = periods(table)
+    time, load = table["scale"], table["iload"] * LOAD
+    figures = {}
+    for name, first, second, rising in (("glitch_up_pvs", 127, 128, True), ("glitch_down_pvs", 128, 127, False)):
+        worst = 0.0
+        for edge, stop in transitions(held, first, second):
+            before = window_mean(time, load, edge - SETTLED, edge)
+            after = window_mean(time, load, stop - SETTLED, stop)
+            signal = table[line]
+            middle = (signal.min() + signal.max()) / 2
+            step = crossing(time, signal, middle, edge, rising)
+            worst = max(worst, glitch_area(time, load, edge, edge + GLITCH_WINDOW, step, before, after))
+        figures[name] = worst * 1e12
+    figures["glitch_pvs"] = max(figures["glitch_up_pvs"], figures["glitch_down_pvs"])
+    if "bus_diff" in table:
+        figures["bus_diff_peak_mv"] = np.abs(table["bus_diff"]).max() * 1e3
+    return figures
+
+
+BENCHES = {
+    "function": (["scale", "iload", "clk", "rst_n", "code"], function_figures),
+    "step": (["scale", "iload", "clk", "rst_n", "code"], step_figures),
+    "glitch": (["scale", "iload", "clk", "rst_n", "code", "t3", "bus_diff"], lambda table: glitch_figures(table, "t3")),
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2 or argv[0] not in BENCHES:
+        sys.exit(f"usage: python3 -m withstanddac.transient {{{'|'.join(BENCHES)}}} RECORD")
+    columns, extract = BENCHES[argv[0]]
+    try:
+        report(extract(read_table(argv[1], columns)))
+    except RecordError as error:
+        sys.exit(f"{argv[0]}: {error}")
+
+
+if __name__ == "__main__":
+    main()
