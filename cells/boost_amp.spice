@@ -2,15 +2,15 @@
 
 * bias from ibias
 XMB ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ 20 uA diode, 8 um fingers set the pmos mirror unit
-XMSP nsr ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=3.48 as=3.48 pd=24.9 ps=24.9 $ one finger, 5 uA into the nmos reference
-XMSN nsr nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ nmos reference, long so the sinks run at low gm
+XMSP nsr ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ 20 uA into the nmos reference, so the 3 pF of sink gates charge in about 120 ns at power-up
+XMSN nsr nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=3.48 as=3.48 pd=16.87 ps=16.87 $ nmos reference, long so the sinks run at low gm
 XMNP ncg ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=3.48 as=3.48 pd=24.9 ps=24.9 $ 5 uA into the cascode gate stack
 XMNY ncg ncg ncz vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ cascode replica at the cascode current density
 XMNZ ncz ncz vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=4.35 as=4.35 pd=31.7 ps=31.7 $ wide diode, sets the fold nodes near 0.58 V
 XMPN pcg nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ 5 uA out of the left cascode gate
 XMPY pcg pcg vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=1.1 nf=1 ad=0.479 as=0.479 pd=4.17 ps=4.17 $ narrow diode, puts about 0.3 V across the left load
-XMQN pld nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ 5 uA for the load reference
-XMQ pld pld vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2 $ load reference at the loads' current density
+XMQN pld nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=3.48 as=3.48 pd=16.87 ps=16.87 $ 20 uA for the load reference, so the 3.5 pF of load gates settle in about 200 ns at power-up
+XMQ pld pld vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=64 nf=8 ad=10.4 as=10.4 pd=77.0 ps=77.0 $ load reference at the loads' current density
 
 * input pair
 XMT tail ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=128 nf=16 ad=20.9 as=20.9 pd=149 ps=149 $ 80 uA tail, 16 units
