@@ -1,7 +1,6 @@
 .include ../cells/withstanddac.spice
 
-* reference, 50 uA with 10 Mohm
-iref 0 iref 50u
+* reference, 50 uA from the deck with 10 Mohm here
 rref iref 0 10meg
 
 * load, 200 ohm and 0.5 pF to the supply

@@ -4,6 +4,7 @@
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
+iref 0 iref 50u
 
 vrst rst_source 0 pwl(0 0 25n 0 25.1n {vdd})
 vcode code_source 0 {vdd}

@@ -9,8 +9,8 @@ XMNY ncg ncg ncz vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.87 as=0.87
 XMNZ ncz ncz vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=4.35 as=4.35 pd=31.7 ps=31.7 $ wide diode, sets the fold nodes near 0.58 V
 XMPN pcg nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ 5 uA out of the left cascode gate
 XMPY pcg pcg vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=1.1 nf=1 ad=0.479 as=0.479 pd=4.17 ps=4.17 $ narrow diode, puts about 0.3 V across the left load
-XMQN pld nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=3.48 as=3.48 pd=16.87 ps=16.87 $ 20 uA for the load reference, so the 3.5 pF of load gates settle in about 200 ns at power-up
-XMQ pld pld vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=64 nf=8 ad=10.4 as=10.4 pd=77.0 ps=77.0 $ load reference at the loads' current density
+XMQN pld nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 40 uA for the load reference, so the 3.5 pF of load gates settle in about 100 ns at power-up
+XMQ pld pld vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=128 nf=16 ad=20.88 as=20.88 pd=149.22 ps=149.22 $ load reference at the loads' current density
 
 * input pair
 XMT tail ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=128 nf=16 ad=20.9 as=20.9 pd=149 ps=149 $ 80 uA tail, 16 units

@@ -6,7 +6,7 @@
 .include boost_amp.spice
 
 .subckt dac_analog t6 t5 t4 t3 t2 t1 t0 b4 b3 b2 b1 b0 iref iout ampout cgate vdda vssa
-xbias iref vbn vbc vgd vbs vsw ibamp vdda vssa bias_gen
+xbias iref vbc vgd vsw ibamp vdda vssa bias_gen
 
 * switch drivers
 xtdrv6 t6 gp6 gn6 vsw vdda vssa thermo_driver
@@ -23,17 +23,16 @@ xldrv1 b1 lp1 ln1 vdda vssa ladder_driver
 xldrv0 b0 lp0 ln0 vdda vssa ladder_driver
 
 xcore gp6 gp5 gp4 gp3 gp2 gp1 gp0 gn6 gn5 gn4 gn3 gn2 gn1 gn0 lp4 lp3 lp2 lp1 lp0 ln4 ln3 ln2 ln1 ln0
-+ vbn vbc iout dump obus dbus vdda vssa dac_core
++ iref vbc iout dump obus dbus vdda vssa dac_core
 
 * output stage; the top level joins ampout to cgate, the loop bench breaks it there
-xout iout dump obus dbus cgate vgd vbs vdda vssa out_stage
+xout iout dump obus dbus cgate vgd iref vbc vdda vssa out_stage
 xamp dbus obus ampout ibamp vdda vssa boost_amp
 
 * estimated wire loads until the blocks are drawn
-cwire_vbn vbn vssa 50f
+cwire_iref iref vssa 50f
 cwire_vbc vbc vssa 50f
 cwire_vgd vgd vssa 30f
-cwire_vbs vbs vssa 30f
 cwire_vsw vsw vssa 50f
 cwire_ibamp ibamp vssa 20f
 cwire_gp6 gp6 vssa 10f
