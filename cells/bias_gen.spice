@@ -26,10 +26,10 @@ XMcy ycas vbc vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=
 * 3 pF holds the cascode gates still when the unit drains move
 XMccap vssa vbc vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=200 nf=10 ad=34.8 as=34.8 pd=243.48 ps=243.48
 
-* dump cascode gate, a cascode replica on a diode that sets the bus near 0.58 V
+* dump cascode gate, a cascode replica on a diode that sets the bus near 0.6 V
 XMgp vgd pref vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMgr vgd vgd zbus vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.7 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
-XMgb zbus zbus vssa vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMgb zbus zbus vssa vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCgd vgd vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * low-swing rail, a thermo switch replica at unit density on a diode that sets the common source

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by hand arithmetic on the kit's model cards,
+and a second time later from the plan and the specification alone. Each finding below was worked as
+a concrete failing case. The plan was fixed as shown and no limit of the specification was eased.
+The last column names the run that covers the finding; where that part is not built yet, the case
+stands in the pending list of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocker
+     - Glitch at 127 to 128 and back with 20 uA bleeds. The ladder moves 242 uA between the buses,
+       so each cascode's current swings by more than 10:1 and each bus moves by more than 50 mV, far
+       faster than the boost loop. About 1 pF of bus capacitance then puts 26 to 43 pV·s at the load
+       against the 15 pV·s limit.
+     - A standing sink of at least 200 uA on each bus, cascodes near weak inversion, bus capacitance
+       budgeted, and a bus-charge term in the glitch budget. The sinks are now 750 uA (see R11).
+     - glitch bench at every corner, both directions, which also prints the peak out-minus-dump bus
+       difference (bus_diff_peak_mv)
+   * - R2
+     - major
+     - Phase margin of the boost loop at code 0 with 20 uA bleeds: the out-bus pole sits at 62 to
+       95 MHz, so a 100 MHz crossover has 32 to 44 degrees.
+     - Follows from R1: with the standing sink the bus pole moves above 1 GHz. Design target of at
+       least 150 MHz crossover with 60 degrees.
+     - loop bench at codes 0 and 255 at every corner, by double injection at the amplifier output;
+       it also prints the unity-gain frequency at both codes
+   * - R3
+     - blocker
+     - Full-scale settling at ss_cold. The cascode hand-over leaves a 117 to 136 uA shortfall that a
+       slow loop removes only after about 11 ns, and the step down slews the bus at the bleed current.
+     - Standing current from R1, crossover and margin from R2, and the settling budget worked as a
+       current-error integral.
+     - step bench at ss_cold and ss_hot
+   * - R4
+     - major
+     - The boost amplifier at ss_cold: a pfet_01v8 input pair has about 1.18 V of threshold and cannot
+       sit at a 0.55 V bus. A pfet_01v8_lvt pair can, but 0.4 mV of offset sigma would cost
+       1480 um2 per device.
+     - pfet_01v8_lvt input pair and an offset budget of 0.75 mV sigma. The amplifier built here has
+       50 um2 per input device (about 2.3 mV sigma), because 420 um2 adds about 1.2 pF to each bus
+       and made the loop unstable; the dnl and inl rows carry that choice.
+     - dnl and inl rows with ten mismatch samples at every corner
+   * - R5
+     - major
+     - Unit headroom at 85 C, where Vdsat is about 1.5 times its cold value. The ladder input sits
+       below the buses by the drop of the top arm, 0.38 V at slow-hot with resistors high.
+     - A fourth corner ss_hot, buses held at 0.55 V or more, 2R + Ron at most 0.6 kohm at ss_hot, and a
+       stack of at most 0.45 V at 85 C.
+     - linearity bench printing Vds - Vdsat of unit 8's source and cascode at codes 0, 16, 31, 128 and
+       255 (source_margin_mv_code*, cascode_margin_mv_code*)
+   * - R6
+     - major
+     - Glitch at 127 to 128 from ladder switch charge: five switches sized for 80 ohm put about 62 fC
+       on the out bus, 12 pV·s at the load.
+     - Ladder switches sized for about 200 ohm (6 um), with the dummies holding the weights.
+     - glitch bench
+   * - R7
+     - minor
+     - Ladder carry 15 to 16 at 1.62 V. The series dummies sit 6 to 100 mV below the buses, so with
+       equal sizes their resistance is up to 10 % below Ron/2, and the DNL moves with supply.
+     - Each series dummy is sized for its own node potential (11.59 to 11.945 um).
+     - supply bench, and the linearity bench at every corner
+   * - R8
+     - major
+     - Planted faults: a unit moved off its centroid moves no figure because the kit's mismatch has
+       no gradient; a full-size dummy fails dnl only in the arm next to the ladder input.
+     - The layout fault is a cascode gate strapped to the source-gate net, caught by lvs; the
+       placement itself is held by a geometry test of the drawn core; the dummy fault sits next to the
+       ladder input; a swapped thermometer driver and an off-by-one decoder threshold.
+     - not built yet: the four faults and the drawn core stand in the pending list
+   * - R9
+     - minor
+     - Bench definitions: the linearity bench left out bias_gen and boost_amp, the glitch integral
+       counted the intended step during the pipeline delay, and the tempco sweep never reached 25 C.
+     - Linearity runs every analog block as transistors with only the driver inputs static; the
+       ideal step is placed where the register output of the changing thermometer line crosses half
+       supply; the tempco record must hold -40, -20, 0, 25, 45, 65 and 85 C.
+     - tests/test_extractors.py: a clean delayed 1 LSB step gives zero glitch; a tempco record
+       without 25 C fails
+   * - R10
+     - minor
+     - CI time of four corners, ten samples and four fault re-runs: about 125 CPU minutes.
+     - Faults aimed at the static linearity bench and the logic bench, never at function.
+     - CI wall time recorded at each landing
+   * - R11
+     - major
+     - Glitch at 128 to 127: the ladder moves 242 uA from the dump bus to the out bus while the
+       thermometer unit leaves, so the out bus dips and the ladder delivers about 4 LSB too little
+       until the loop recovers. With a 1.06 ns loop time constant that adds 6.6 pV·s, which the
+       budget left out, and 13 pV·s becomes 19.6 pV·s.
+     - Shown on the schematic at tt: 20.4 pV·s with 250 uA sinks. The sinks were raised to 750 uA,
+       three unit cells' worth each on the unit biases, and the out and dump cascodes widened to
+       80 um. The figure fell to 13.2 pV·s at tt and power rose to 7.3 mW.
+     - glitch bench at every corner
