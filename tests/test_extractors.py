@@ -52,6 +52,7 @@ def test_headroom_is_printed_at_the_listed_codes():
     found = linearity.figures(CASES / "linearity_ideal.txt")
     assert found["source_margin_mv_code255"] == pytest.approx(200, rel=1e-6)
     assert found["cascode_margin_mv_code0"] == pytest.approx(50, rel=1e-6)
+    assert found["bus_offset_mv"] == pytest.approx(1, rel=1e-6)
 
 
 def test_falling_staircase_fails():

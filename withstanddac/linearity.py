@@ -32,7 +32,7 @@ def worst(values):
 
 
 def figures(path):
-    table = read_table(path, ["scale", "iout", "source_margin", "cascode_margin"])
+    table = read_table(path, ["scale", "iout", "source_margin", "cascode_margin", "bus_offset"])
     if table["scale"].size != CODES or np.abs(table["scale"] - np.arange(CODES)).max() > 1e-6:
         raise RecordError(f"{path}: codes are not 0 to {CODES - 1} in order")
     dnl, inl = endpoint(table["iout"])
@@ -43,6 +43,7 @@ def figures(path):
     for code in HEADROOM_CODES:
         found[f"source_margin_mv_code{code}"] = table["source_margin"][code] * 1e3
         found[f"cascode_margin_mv_code{code}"] = table["cascode_margin"][code] * 1e3
+    found["bus_offset_mv"] = table["bus_offset"][CODES // 2] * 1e3
     return found
 
 

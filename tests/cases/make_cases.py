@@ -31,7 +31,8 @@ def staircase(errors):
 
 def linearity(name, errors, note):
     margins = np.linspace(0.1, 0.2, 256)
-    write(name, {"v-sweep": np.arange(256.0), "iout": staircase(errors), "source_margin": margins, "cascode_margin": margins / 2}, note)
+    write(name, {"v-sweep": np.arange(256.0), "iout": staircase(errors), "source_margin": margins, "cascode_margin": margins / 2,
+                 "bus_offset": np.full(256, 1e-3)}, note)
 
 
 def edge(index):
@@ -73,7 +74,8 @@ def main():
     linearity("linearity_inl_late.txt", {60: 0.3, 200: -0.5}, "INL +0.3 at 60 and -0.5 at 200; worst INL 0.5 at 200, worst DNL 0.5 at step 199")
     linearity("linearity_inl_early.txt", {60: 0.5, 200: -0.3}, "INL +0.5 at 60 and -0.3 at 200; worst INL 0.5 at 60, worst DNL 0.5 at step 59")
     down = staircase({})[::-1].copy()
-    write("linearity_falling.txt", {"v-sweep": np.arange(256.0), "iout": down, "source_margin": np.ones(256), "cascode_margin": np.ones(256)},
+    write("linearity_falling.txt", {"v-sweep": np.arange(256.0), "iout": down, "source_margin": np.ones(256), "cascode_margin": np.ones(256),
+                                       "bus_offset": np.zeros(256)},
           "current falls with code, a swapped sign")
 
     # settling: exponential steps with tau 1 ns, so 0.5 LSB of a 255 LSB step is reached after ln(510) ns
