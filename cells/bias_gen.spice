@@ -22,7 +22,7 @@ XMpref pref pref vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=5.8 as=5.8 p
 * 100 uA here brings vbc up in about 50 ns at power-up
 XMcp vbc pref vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
 XMcb vbc vbc ycas vssa sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad=5.22 as=5.22 pd=37.74 ps=37.74
-XMcy ycas vbc vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMcy ycas vbc vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 * 3 pF holds the cascode gates still when the unit drains move
 XMccap vssa vbc vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=200 nf=10 ad=34.8 as=34.8 pd=243.48 ps=243.48
 

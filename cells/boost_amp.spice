@@ -14,8 +14,8 @@ XMQ pld pld vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=128 nf=16 ad=20.88 as=20.88 
 
 * input pair
 XMT tail ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=128 nf=16 ad=20.9 as=20.9 pd=149 ps=149 $ 80 uA tail, 16 units
-XM1 foldl inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=10 ad=17.4 as=17.4 pd=123 ps=123 $ 50 um2, the most gate that keeps each bus under 0.6 pF, wide for weak inversion
-XM2 foldr inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=10 ad=17.4 as=17.4 pd=123 ps=123 $ as XM1, both in their own well tied to tail
+XM1 foldl inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=17.4 as=17.4 pd=123 ps=123 $ 100 um2 for about 2 mV of bus offset sigma; at L=2 the loop fell to 34 degrees at ff_hot
+XM2 foldr inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=17.4 as=17.4 pd=123 ps=123 $ as XM1, both in their own well tied to tail
 
 * folding sinks, mirror and cascodes
 XMFL foldl nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=20 nf=10 ad=3.48 as=3.48 pd=27.5 ps=27.5 $ 50 uA fixed sink, long and low gm so it adds little offset

@@ -1,0 +1,93 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was brought up, with its cause and the fix
+that is in the netlists now. All runs named here are schematic simulations with estimated wire
+loads; nothing has been extracted from a layout.
+
+Reference pin left open at power-up
+-----------------------------------
+
+The reference diode was first a cascoded diode, with the cascode gate on vbc. At power-up vbc is
+built from the same reference current, so the cascode is off and the pin has no path: the bench
+source (50 uA with 10 Mohm) drove the pin to 170 V and the function run stopped with "timestep too
+small". A plain diode fixed the start-up but ran at 0.7 V of Vds against the units' 0.3 V, which
+made full scale 3.5 % low and the full-scale to reference ratio drift by 2.2 % over temperature.
+Two stacked diodes as a clamp then held the pin near 1.2 V, which put every unit gate at 1.2 V and
+sent 7.6 mA into the load during power-up, with code 0 held.
+
+The cascoded diode is kept, and a start-up diode of unit size with a 300 uA pmos boost holds the
+pin at one unit Vgs until vbc passes about 0.5 V; a weak inverter on vbc then turns both off. The
+unit gates hang on the pin directly. With the reference coming up with its supply, the output
+stays at the zero-scale current during power-up at tt, ss_cold and ff_hot, and the ratio drift is
+0.08 % (tempco bench, tt).
+
+Boost amplifier slow to start
+-----------------------------
+
+The amplifier's nmos reference and load reference were 5 uA branches driving about 3 pF of fold
+sink gates and 3.5 pF of load gates. For 500 ns after power-up the out bus sat near 0.2 V with
+the amplifier output at 0.8 V, and the code-0 samples of the function bench wandered by 20 uA.
+The two references now run at 20 uA and 40 uA, and the loop regulates about 150 ns after the
+bias is up. The function bench holds reset until 785 ns, because at ss_cold the bias and the loop
+together need about 550 ns from the start of the supply ramp.
+
+Switch rail sag on full-scale steps
+-----------------------------------
+
+The low-swing rail vsw had 1.8 pF of MIM decoupling and a 50 uA shunt reference. A 0 to 255 step
+switches all seven thermometer drivers, which draw about 0.3 pC, so vsw fell by 140 mV and took
+about 20 ns to recover. The pair common sources followed it down, the unit cascodes lost their
+margin, and the step up settled in 24.5 ns at tt. The rail now has 10 pF of nfet gate and a
+100 uA shunt reference, vbc has 3 pF of its own, and the step settles in 3.2 ns at tt.
+
+Thermometer pair headroom
+-------------------------
+
+With nfet_01v8 switches the body effect at a 0.6 V common source put the switch Vgs near 0.9 V,
+so the rail had to sit at 1.5 to 1.65 V, above the 1.62 V supply at ss_cold. The pairs are
+nfet_01v8_lvt of 12 um in 3 um fingers, and the rail replica is the same device, which puts vsw
+between 1.18 V (ff_hot) and 1.47 V (ss_cold).
+
+Standing sinks moved with the supply
+------------------------------------
+
+The first standing sinks were single nfets on a gate made from a pmos mirror copy. Their current
+followed the pmos channel-length modulation, and full scale moved by 1.8 to 2.1 LSB over the
+supply range against the 0.5 LSB limit. The sinks are now cascoded like the unit cells and sit on
+the unit biases; the spread is 0.15 to 0.24 LSB.
+
+Midscale glitch with 250 uA sinks
+---------------------------------
+
+With 250 uA standing sinks the glitch at 128 to 127 was 20.4 pV·s at tt. The ladder's 242 uA
+doubled the out cascode's current at each carry and the out bus dipped by 71 mV, so the ladder
+delivered too little until the loop recovered (finding R11 of the design review). The sinks are
+now 750 uA, three unit cells' worth each, and the cascodes are 80 um wide; the glitch at tt is
+13.2 pV·s and power is 7.3 mW.
+
+Ladder driver early
+-------------------
+
+The first ladder driver was 110 to 190 ps faster than the thermometer driver over the corners,
+against a 50 ps budget. Two small inverters with 0.2 um channels were added in each phase; the
+ladder driver now trails or leads by at most 35 ps at tt, ss_cold, ss_hot and ff_hot.
+
+Bus offset in the ladder
+------------------------
+
+A bus offset drives current through about three ladder arms' resistance whenever the arms are
+split between the buses, which includes every code from 1 to 31 in each segment, so the offset
+appears at the 0 to 1 step and at every carry, not only through the terminator's share. With
+140 ohm unit resistors the sensitivity was about 0.18 LSB/mV, and the 2.3 mV offset sigma of
+the boost amplifier put DNL at 0.12 to 0.82 LSB over the ten samples at the four corners. The
+unit resistor was raised to 210 ohm and the bus level by 40 mV (DNL at tt 0.13 to 0.51), and then
+to 300 ohm with vbc lowered so that unit 8's cascode keeps its margin. The dummies were sized
+again for their node potentials at each step.
+
+Transient convergence
+---------------------
+
+The clocked benches stopped with "timestep too small" in the boost amplifier's fold sinks, at tt
+with the default tolerances and at ss_hot with reltol=1e-4 alone. The configuration sets
+reltol=1e-4 and gear integration for every simulation.
