@@ -1,7 +1,7 @@
 .subckt ladder_driver in outp outn vdda vssa
 * inverting and passing first stages, matched in delay so both phases leave together. The driver leads
-* the thermometer driver by 90 to 190 ps, about the delay of the out bus and its cascode; matched to it
-* within 35 ps, the 128 to 127 glitch grew from 12.9 to 15.2 pV s at tt and to 20.7 pV s at ss_cold
+* the thermometer driver by 90 to 190 ps, about the delay of the out bus and its cascode; matched to it,
+* the worst midscale glitch over the corners grew from 18.2 to 20.7 pV s
 XMn1 xb in vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp1 xb in vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMn2 x vdda in vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the first circuit was brought up, with its cause and the fix
-that is in the netlists now. All runs named here are schematic simulations with estimated wire
-loads; nothing has been extracted from a layout.
+that is in the netlists now. Every figure here comes from `signoff sim` or `signoff run` of the named
+bench on the schematic, with estimated wire loads; nothing has been extracted from a layout.
 
 Reference pin left open at power-up
 -----------------------------------
@@ -66,12 +66,17 @@ delivered too little until the loop recovered (finding R11 of the design review)
 now 750 uA, three unit cells' worth each, and the cascodes are 80 um wide; the glitch at tt is
 13.2 pV·s and power is 7.3 mW.
 
-Ladder driver early
--------------------
+Midscale glitch at the corners
+------------------------------
 
-The first ladder driver was 110 to 190 ps faster than the thermometer driver over the corners,
-against a 50 ps budget. Two small inverters with 0.2 um channels were added in each phase; the
-ladder driver now trails or leads by at most 35 ps at tt, ss_cold, ss_hot and ff_hot.
+With the 750 uA sinks the glitch met its limit at tt (13.2 pV·s) but reached 17.7 pV·s at
+ss_cold (127 to 128) and 19.2 pV·s at ff_hot (128 to 127). The thermometer current reaches iout
+directly, while the ladder current passes the out bus and its cascode first. The first ladder
+driver led the thermometer driver by 110 to 190 ps, against the plan's 50 ps. Matched to it within
+35 ps by two more inverters in each phase, the 128 to 127 glitch grew to 15.2 to 20.7 pV·s over
+the corners, because the ladder current then reached the load later still. The leading driver was
+restored (12.8 to 18.2 pV·s over the corners). These are the three recorded attempts; the row
+stays in the pending list with its best figure.
 
 Bus offset in the ladder
 ------------------------
@@ -81,9 +86,12 @@ split between the buses, which includes every code from 1 to 31 in each segment,
 appears at the 0 to 1 step and at every carry, not only through the terminator's share. With
 140 ohm unit resistors the sensitivity was about 0.18 LSB/mV, and the 2.3 mV offset sigma of
 the boost amplifier put DNL at 0.12 to 0.82 LSB over the ten samples at the four corners. The
-unit resistor was raised to 210 ohm and the bus level by 40 mV (DNL at tt 0.13 to 0.51), and then
-to 300 ohm with vbc lowered so that unit 8's cascode keeps its margin. The dummies were sized
-again for their node potentials at each step.
+unit resistor was raised to 210 ohm and the bus level by 40 mV (DNL at tt 0.13 to 0.51), then
+to 300 ohm with vbc lowered so that unit 8's cascode keeps its margin (0.11 LSB/mV, but DNL at tt
+0.09 to 0.62 because the ten samples drew offsets of up to 4.8 mV), and the boost amplifier's input
+pair was lengthened from 0.5 to 1 um (100 um2 each), which brought the offset sigma to 2.0 mV and
+DNL at tt to 0.10 to 0.48 LSB. A 2 um channel gave more but left 34 degrees of phase margin at
+ff_hot. The dummies were sized again for their node potentials at each step.
 
 Transient convergence
 ---------------------

@@ -47,28 +47,33 @@ stands in the pending list of signoff/pending.
        sit at a 0.55 V bus. A pfet_01v8_lvt pair can, but 0.4 mV of offset sigma would cost
        1480 um2 per device.
      - pfet_01v8_lvt input pair and an offset budget of 0.75 mV sigma. The amplifier built here has
-       50 um2 per input device (about 2.3 mV sigma), because 420 um2 adds about 1.2 pF to each bus
-       and made the loop unstable; the dnl and inl rows carry that choice.
+       100 um2 per input device (2.0 mV of bus offset sigma over ten samples at tt), because 420 um2
+       adds about 1.2 pF to each bus and made the loop unstable, and 200 um2 left 34 degrees at
+       ff_hot. The ladder resistance was raised instead, so that the offset moves the ladder less.
      - dnl and inl rows with ten mismatch samples at every corner
    * - R5
      - major
      - Unit headroom at 85 C, where Vdsat is about 1.5 times its cold value. The ladder input sits
        below the buses by the drop of the top arm, 0.38 V at slow-hot with resistors high.
-     - A fourth corner ss_hot, buses held at 0.55 V or more, 2R + Ron at most 0.6 kohm at ss_hot, and a
-       stack of at most 0.45 V at 85 C.
+     - A fourth corner ss_hot, buses held at 0.55 V or more, and a stack of at most 0.45 V at 85 C.
+       The plan's 2R + Ron of at most 0.6 kohm was given up for about 0.8 kohm at tt, which makes the
+       ladder less sensitive to the bus offset (R4); the headroom is kept by a bus near 0.6 V and a
+       unit source Vds near 0.22 V.
      - linearity bench printing Vds - Vdsat of unit 8's source and cascode at codes 0, 16, 31, 128 and
        255 (source_margin_mv_code*, cascode_margin_mv_code*)
    * - R6
      - major
      - Glitch at 127 to 128 from ladder switch charge: five switches sized for 80 ohm put about 62 fC
        on the out bus, 12 pV·s at the load.
-     - Ladder switches sized for about 200 ohm (6 um), with the dummies holding the weights.
+     - Ladder switches sized for about 200 ohm (6 um), with the dummies holding the weights, and
+       unit resistors of about 300 ohm.
      - glitch bench
    * - R7
      - minor
      - Ladder carry 15 to 16 at 1.62 V. The series dummies sit 6 to 100 mV below the buses, so with
        equal sizes their resistance is up to 10 % below Ron/2, and the DNL moves with supply.
-     - Each series dummy is sized for its own node potential (11.59 to 11.945 um).
+     - Each series dummy is sized for its own node potential (11.22 to 11.89 um at 1.8 V and a
+       0.6 V bus).
      - supply bench, and the linearity bench at every corner
    * - R8
      - major

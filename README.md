@@ -32,7 +32,34 @@ transistor-level cells.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematics, with estimated wire loads, as printed in spec/table.md
+by `signoff run signoff/withstanddac.toml` (signoff 1.6c) on 2026-12-25 at tt, ss_cold, ss_hot and
+ff_hot, with ten mismatch samples where a row has them. No layout has been extracted yet. The
+verdict of that run is SIGNOFF OPEN: dnl and glitch are missed and stay in signoff/pending with
+their best figures, and the rows of the model, the logic bench and the flow have no bench yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Clocked code sequence, settled error from the endpoint line, typical | at most 1 | 0.098916 | LSB | tt | 0.098916 | 0.098916 | met on the schematic |
+| Clocked code sequence, settled error from the endpoint line | at most 1 | 0.18132 | LSB | ss_cold | 0.098916 | 0.18132 | met on the schematic |
+| Full-scale current, 256 endpoint LSBs | at least 1.9, at most 2.1 | 1.9968 | mA | ff_hot | 1.9968 | 2.0022 | met on the schematic |
+| DNL over all 255 code steps, with mismatch | at most 0.5 | 0.63844 | LSB | ss_cold sample 9 | 0.0758 | 0.63844 | missed on the schematic |
+| INL against the endpoint line, with mismatch | at most 1 | 0.6872 | LSB | ss_cold sample 9 | 0.1444 | 0.6872 | met on the schematic |
+| INL against the endpoint line, with mismatch (stretch) | at most 0.5 | 0.6872 | LSB | ss_cold sample 9 | 0.1444 | 0.6872 | missed on the schematic (stretch) |
+| Full-scale current shift over 1.62 to 1.98 V | at most 0.5 | 0.42393 | LSB | ss_cold temp=-40 | 0.15304 | 0.42393 | met on the schematic |
+| Full-scale to reference current ratio drift, -40 to 85 C | at most 1 | 0.10379 | % | tt | 0.051634 | 0.10379 | met on the schematic |
+| Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 8.1968 | ns | ss_cold | 5.7574 | 8.1968 | met on the schematic |
+| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 4.0303 | ns | ss_hot | 3.5987 | 4.0303 | met on the schematic |
+| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 18.202 | pV·s | ss_cold | 12.807 | 18.202 | missed on the schematic |
+| Power at code 255 with the 50 MHz clock running, output current included | at most 9 | 7.3484 | mW | tt | 7.3484 | 7.3484 | met on the schematic |
+| Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 62.444 | deg | ff_hot | 62.444 | 82.457 | met on the schematic |
+| Model worst DNL against the transistors, same mismatch draw | at most 0.15 |  | LSB |  |  |  | not measured |
+| SFDR, 1 MHz sine at 50 MS/s, from the model (stretch) | at least 55 |  | dBc |  |  |  | not measured (stretch) |
+| Self-checking RTL bench against the reference model | at most 0 |  | count |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  | count |  |  |  | not measured |
+| Routing and DRC violations from the stock OpenROAD flow | at most 0 |  | count |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
 ## Ports
 
@@ -48,9 +75,9 @@ RESULTS_TABLE
 
 ## Running it
 
-On a fresh machine with the tools of this workplace (ngspice, Yosys with read_slang, the SKY130
-kit under PDK_ROOT, Python 3 with NumPy and pytest, and the `signoff` command), the whole
-converter at the typical corner runs with
+On a fresh machine with ngspice, Yosys with read_slang, the SKY130 kit under PDK_ROOT and the
+`signoff` command, and after `python3 -m pip install numpy pytest`, the whole converter at the
+typical corner runs with
 
     make function
 
