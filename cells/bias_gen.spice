@@ -1,5 +1,5 @@
 .subckt bias_gen iref vbc vgd vsw ibamp vdda vssa
-* reference input, a cascoded diode at one fifth of a unit cell so its Vds matches the units' 0.3 V
+* reference input, a cascoded diode at one fifth of a unit cell so its Vds matches the unit sources'
 XMin vref iref vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=36 nf=4 ad=7.83 as=7.83 pd=55.74 ps=55.74
 XMinc iref vbc vref vssa sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 * start-up: until vbc is up the cascode leaves the pin open. A diode of unit size then holds the pin
