@@ -61,8 +61,8 @@ Midscale glitch with 250 uA sinks
 ---------------------------------
 
 With 250 uA standing sinks the glitch at 128 to 127 was 20.4 pV·s at tt. The ladder's 242 uA
-doubled the out cascode's current at each carry and the out bus dipped by 71 mV, so the ladder
-delivered too little until the loop recovered (finding R11 of the design review). The sinks are
+doubled the out cascode's current at each carry, so the out bus dipped and the ladder delivered
+too little until the loop recovered (finding R11 of the design review). The sinks are
 now 750 uA, three unit cells' worth each, and the cascodes are 80 um wide; the glitch at tt is
 13.2 pV·s and power is 7.3 mW.
 

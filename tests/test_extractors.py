@@ -137,6 +137,12 @@ def test_known_glitch_area_and_its_direction():
     assert found["bus_diff_peak_mv"] == pytest.approx(2, abs=1e-6)
 
 
+def test_bus_peak_is_taken_in_the_glitch_windows_only():
+    table = read_table(CASES / "glitch_pulse.txt", transient.BENCHES["glitch"][0])
+    table["bus_diff"][table["scale"] < 20e-9] = 0.05
+    assert transient.glitch_figures(table, "t3")["bus_diff_peak_mv"] == pytest.approx(2, abs=1e-6)
+
+
 def test_glitch_step_is_placed_at_the_register_crossing():
     from withstanddac.waveforms import glitch_area
     time = np.linspace(0, 20e-9, 20001)

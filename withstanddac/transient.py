@@ -84,20 +84,21 @@ def step_figures(table):
 def glitch_figures(table, line):
     held = periods(table)
     time, load = table["scale"], table["iload"] * LOAD
-    figures = {}
+    signal = table[line]
+    middle = (signal.min() + signal.max()) / 2
+    figures, bus_peak = {}, 0.0
     for name, first, second, rising in (("glitch_up_pvs", 127, 128, True), ("glitch_down_pvs", 128, 127, False)):
         worst = 0.0
         for edge, stop in transitions(held, first, second):
             before = window_mean(time, load, edge - SETTLED, edge)
             after = window_mean(time, load, stop - SETTLED, stop)
-            signal = table[line]
-            middle = (signal.min() + signal.max()) / 2
             step = crossing(time, signal, middle, edge, rising)
             worst = max(worst, glitch_area(time, load, edge, edge + GLITCH_WINDOW, step, before, after))
+            window = (time >= edge) & (time <= edge + GLITCH_WINDOW)
+            bus_peak = max(bus_peak, np.abs(table["bus_diff"][window]).max())
         figures[name] = worst * 1e12
     figures["glitch_pvs"] = max(figures["glitch_up_pvs"], figures["glitch_down_pvs"])
-    if "bus_diff" in table:
-        figures["bus_diff_peak_mv"] = np.abs(table["bus_diff"]).max() * 1e3
+    figures["bus_diff_peak_mv"] = bus_peak * 1e3
     return figures
 
 
