@@ -47,7 +47,8 @@ stands in the pending list of signoff/pending.
        sit at a 0.55 V bus. A pfet_01v8_lvt pair can, but 0.4 mV of offset sigma would cost
        1480 um2 per device.
      - pfet_01v8_lvt input pair and an offset budget of 0.75 mV sigma. The amplifier built here has
-       100 um2 per input device (2.0 mV of bus offset sigma over ten samples at tt), because 420 um2
+       100 um2 per input device (2.0 mV of bus offset sigma over ten samples at tt, linearity bench
+       on the schematic), because 420 um2
        adds about 1.2 pF to each bus and made the loop unstable, and 200 um2 left 34 degrees at
        ff_hot. The ladder resistance was raised instead, so that the offset moves the ladder less.
      - dnl and inl rows with ten mismatch samples at every corner
@@ -103,7 +104,8 @@ stands in the pending list of signoff/pending.
        thermometer unit leaves, so the out bus dips and the ladder delivers about 4 LSB too little
        until the loop recovers. With a 1.06 ns loop time constant that adds 6.6 pV·s, which the
        budget left out, and 13 pV·s becomes 19.6 pV·s.
-     - Shown on the schematic at tt: 20.4 pV·s with 250 uA sinks. The sinks were raised to 750 uA,
+     - Shown by the glitch bench at tt on the schematic: 20.4 pV·s with 250 uA sinks. The sinks were raised to 750 uA,
        three unit cells' worth each on the unit biases, and the out and dump cascodes widened to
-       80 um. The figure fell to 13.2 pV·s at tt and power rose to 7.3 mW.
+       80 um. The figure fell to 13.2 pV·s at tt and power rose to 7.3 mW. Over the four corners the
+       signoff run gives 12.8 to 18.2 pV·s, so the glitch row stays in the pending list.
      - glitch bench at every corner
