@@ -3,16 +3,23 @@ PYTHON ?= python3
 CONFIG := signoff/withstanddac.toml
 CORNER ?= tt
 
-.PHONY: all logic test pytest signoff function sim cases clean
+.PHONY: all python logic test pytest signoff function sim crossings cases clean
 
 all: logic
+
+# the packages that the extractors, tests and layout script import
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
 
 logic: build/logic/dac_logic.spice
 
 build/logic/dac_logic.v: rtl/dac_logic.sv rtl/dac_logic.ys
 	TMPDIR=/tmp yosys -q -s rtl/dac_logic.ys
 
-build/logic/dac_logic.spice: build/logic/dac_logic.v withstanddac/logic_spice.py
+build/logic/dac_logic.spice: build/logic/dac_logic.v withstanddac/logic_spice.py | build/python.stamp
 	$(PYTHON) -m withstanddac.logic_spice $< $@
 
 # the main job: the whole converter, clocked, at the typical corner
@@ -23,7 +30,7 @@ function: logic
 sim: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-pytest:
+pytest: python
 	$(PYTHON) -m pytest -q tests
 
 signoff: logic
@@ -39,3 +46,12 @@ cases:
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings that the four locked corners leave out,
+# outside CI; doc/crossings.rst records what it printed
+CROSSINGS := ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc,sf_cold
+crossings: logic
+	signoff sim benches/crossings.toml linearity loop step glitch supply tempco --corner $(CROSSINGS) \
+		--out build/crossings/benches
+	signoff sim benches/crossings.toml function --corner ss_cold_low_rc \
+		--out build/crossings/function

@@ -18,11 +18,12 @@ XMsbn startup_b startup vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0
 XMpn pref iref vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=36 nf=4 ad=7.83 as=7.83 pd=55.74 ps=55.74
 XMpref pref pref vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* cascode gate, a unit-density cascode replica on a triode device that stands in for the source Vds
-* 100 uA here brings vbc up in about 50 ns at power-up
-XMcp vbc pref vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
-XMcb vbc vbc ycas vssa sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=4 ad=5.22 as=5.22 pd=37.74 ps=37.74
-XMcy ycas vbc vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+* cascode gate, a unit-density cascode replica on a triode device that stands in for the source Vds.
+* 300 uA keeps the replica's impedance low, so a kick on the cascode gates dies within a few ns;
+* at 100 uA the kick of a full-scale step left an 8 ns tail on every unit current at ss_cold
+XMcp vbc pref vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=120 nf=12 ad=20.3 as=20.3 pd=144.06 ps=144.06
+XMcb vbc vbc ycas vssa sky130_fd_pr__nfet_01v8 L=0.5 W=72 nf=12 ad=12.18 as=12.18 pd=88.06 ps=88.06
+XMcy ycas vbc vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=33 nf=3 ad=6.38 as=6.38 pd=45.16 ps=45.16
 * 3 pF holds the cascode gates still when the unit drains move
 XMccap vssa vbc vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=200 nf=10 ad=34.8 as=34.8 pd=243.48 ps=243.48
 
@@ -32,8 +33,12 @@ XMgr vgd vgd zbus vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.7 nf=1 ad=0.783 as
 XMgb zbus zbus vssa vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCgd vgd vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* low-swing rail, a thermo switch replica at unit density on a diode that sets the common source
-XMwp vsw pref vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+* low-swing rail, a thermo switch replica at unit density on a diode that sets the common source.
+* the rail has a pmos reference of its own: when the drivers pull vsw down at a full-scale step its
+* source's drain kicks the gate, and on the shared pref that kick raised vbc for about 10 ns
+XMwn wref iref vssa vssa sky130_fd_pr__nfet_01v8 L=2 W=36 nf=4 ad=7.83 as=7.83 pd=55.74 ps=55.74
+XMwref wref wref vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMwp vsw wref vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
 XMwr vsw vsw wsrc vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=2 ad=1.392 as=1.392 pd=10.76 ps=10.76
 XMwb wsrc wsrc vssa vssa sky130_fd_pr__nfet_01v8_lvt L=0.25 W=80 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 * 10 pF of gate holds the rail within about 30 mV when all seven drivers switch; short L keeps it fast

@@ -93,6 +93,24 @@ pair was lengthened from 0.5 to 1 um (100 um2 each), which brought the offset si
 DNL at tt to 0.10 to 0.48 LSB. A 2 um channel gave more but left 34 degrees of phase margin at
 ff_hot. The dummies were sized again for their node potentials at each step.
 
+Settling tail after a full-scale step
+-------------------------------------
+
+The step up settled in 8.2 ns at ss_cold, because after the first 5 ns the output sat 0.6 LSB
+high and crept back with a time constant of about 8 ns. Bench copies of the step deck with a
+1 nF capacitor on one bias node at a time, run at ss_cold on the schematic, found the node. A
+stiff vsw gave 6.0 ns, a stiff unit gate (the iref pin) 4.5 ns, and a stiff cascode gate vbc
+3.9 ns. The unit gate only followed vbc, whose 100 uA replica left it near 1 kohm with about
+6 pF of cascode gates on it.
+
+Raising the vbc branch to 300 uA at the same current density gave 6.3 ns, with a shorter tail.
+The step deck with the bias nodes saved then showed the kick itself. The drivers pull the switch
+rail vsw down by 33 mV at the step, the drain of the rail's pmos source couples that into the
+pmos mirror gate pref, which dipped by 1 mV, and the vbc source on the same gate raised vbc by
+1 mV. The rail now has a pmos reference of its own. The step up settles in 4.5 ns at ss_cold,
+with 0.20 LSB of error left at 5 ns (error_5ns_lsb), and the extra 250 uA of bias current costs
+about 0.45 mW.
+
 Transient convergence
 ---------------------
 

@@ -113,6 +113,17 @@ def test_settling_of_exponential_steps():
     expected = math.log(510)
     assert found["settle_up_ns"] == pytest.approx(expected, abs=0.02)
     assert found["settle_down_ns"] == pytest.approx(expected, abs=0.02)
+    assert found["error_5ns_lsb"] == pytest.approx(255 * math.exp(-5), rel=0.01)
+
+
+@pytest.mark.parametrize("case, slow", [("step_slow_up.txt", "up"), ("step_slow_down.txt", "down")])
+def test_error_at_5ns_takes_the_slower_step(case, slow):
+    found = transient.step_figures(read_table(CASES / case, transient.BENCHES["step"][0]))
+    fast = "down" if slow == "up" else "up"
+    assert found[f"error_5ns_{slow}_lsb"] == pytest.approx(255 * math.exp(-5), rel=0.01)
+    assert found[f"error_5ns_{fast}_lsb"] == pytest.approx(255 * math.exp(-6.25), rel=0.01)
+    assert found["error_5ns_lsb"] == found[f"error_5ns_{slow}_lsb"]
+    assert found[f"settle_{slow}_ns"] > found[f"settle_{fast}_ns"]
 
 
 def test_settling_counts_from_the_edge_and_needs_a_settled_end():

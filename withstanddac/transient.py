@@ -11,6 +11,7 @@ LSB = 7.8125e-6
 LOAD = 200.0
 SETTLED = 2e-9
 GLITCH_WINDOW = 10e-9
+EARLY = 5e-9
 
 
 def clock_edges(time, clock):
@@ -72,12 +73,15 @@ def step_figures(table):
     held = periods(table)
     time, current = table["scale"], table["iload"]
     figures = {}
-    for name, first, second in (("settle_up_ns", 0, 255), ("settle_down_ns", 255, 0)):
-        worst = 0.0
+    for name, first, second in (("up", 0, 255), ("down", 255, 0)):
+        settle, early = 0.0, 0.0
         for edge, stop in transitions(held, first, second):
             final = window_mean(time, current, stop - SETTLED, stop)
-            worst = max(worst, settling_time(time, current, edge, stop, final, LSB / 2))
-        figures[name] = worst * 1e9
+            settle = max(settle, settling_time(time, current, edge, stop, final, LSB / 2))
+            early = max(early, abs(np.interp(edge + EARLY, time, current) - final) / LSB)
+        figures[f"settle_{name}_ns"] = settle * 1e9
+        figures[f"error_5ns_{name}_lsb"] = early
+    figures["error_5ns_lsb"] = max(figures["error_5ns_up_lsb"], figures["error_5ns_down_lsb"])
     return figures
 
 

@@ -80,19 +80,25 @@ def main():
 
     # settling: exponential steps with tau 1 ns, so 0.5 LSB of a 255 LSB step is reached after ln(510) ns
     codes = [0, 0, 255, 255, 255, 0, 0, 0]
-    tau = 1e-9
 
-    def settle(time):
-        level = np.full_like(time, ZERO)
-        up, down = edge(2), edge(5)
-        rising = (time >= up) & (time < down)
-        level[rising] = ZERO + 255 * LSB * (1 - np.exp(-(time[rising] - up) / tau))
-        falling = time >= down
-        start = ZERO + 255 * LSB * (1 - np.exp(-(down - up) / tau))
-        level[falling] = ZERO + (start - ZERO) * np.exp(-(time[falling] - down) / tau)
-        return level
+    def settle(tau_up, tau_down):
+        def level_at(time):
+            level = np.full_like(time, ZERO)
+            up, down = edge(2), edge(5)
+            rising = (time >= up) & (time < down)
+            level[rising] = ZERO + 255 * LSB * (1 - np.exp(-(time[rising] - up) / tau_up))
+            falling = time >= down
+            start = ZERO + 255 * LSB * (1 - np.exp(-(down - up) / tau_up))
+            level[falling] = ZERO + (start - ZERO) * np.exp(-(time[falling] - down) / tau_down)
+            return level
+        return level_at
 
-    write("step_exponential.txt", clocked(codes, settle, (2, 5)), "both steps settle in ln(510) = 6.2344 ns")
+    write("step_exponential.txt", clocked(codes, settle(1e-9, 1e-9), (2, 5)),
+          "both steps settle in ln(510) = 6.2344 ns, 255 exp(-5) = 1.7181 LSB off at 5 ns")
+    write("step_slow_up.txt", clocked(codes, settle(1e-9, 0.8e-9), (2, 5)),
+          "tau 1 ns up and 0.8 ns down: 1.7181 LSB up and 255 exp(-6.25) = 0.4923 LSB down at 5 ns")
+    write("step_slow_down.txt", clocked(codes, settle(0.8e-9, 1e-9), (2, 5)),
+          "tau 0.8 ns up and 1 ns down: 0.4923 LSB up and 1.7181 LSB down at 5 ns")
 
     # glitch: 127 to 128 at edge 2, back at edge 5; t3 crosses 1.5 ns after each edge
     codes = [127, 127, 128, 128, 128, 127, 127, 127]
