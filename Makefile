@@ -1,11 +1,12 @@
 # withstanddac build and checks; needs PDK_ROOT and the signoff command
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/withstanddac.toml
 CORNER ?= tt
 
-.PHONY: all logic test pytest signoff function sim cases clean
+.PHONY: all logic layout layout-png test pytest signoff function sim cases clean
 
-all: logic
+all: logic layout
 
 logic: build/logic/dac_logic.spice
 
@@ -15,6 +16,14 @@ build/logic/dac_logic.v: rtl/dac_logic.sv rtl/dac_logic.ys
 build/logic/dac_logic.spice: build/logic/dac_logic.v withstanddac/logic_spice.py
 	$(PYTHON) -m withstanddac.logic_spice $< $@
 
+# the drawn core, always redrawn, since its sizes come from the subcircuits in cells/
+layout:
+	$(PYTHON_EXE) layout/dac_core.py
+
+# the committed picture of the core
+layout-png: layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/dac_core.gds -rd png=doc/layout.png
+
 # the main job: the whole converter, clocked, at the typical corner
 function: logic
 	signoff sim $(CONFIG) function --corner $(CORNER)
@@ -23,10 +32,10 @@ function: logic
 sim: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-pytest:
+pytest: layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \

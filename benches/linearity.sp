@@ -3,12 +3,17 @@
 .param vdd=1.8
 vdda vdda 0 {vdd}
 
+* a nominal copy of unit 8's stack held at its drain voltage; the drawn core's own devices
+* have no schematic names once it is extracted, so the headroom is read here
+eladder_copy ladder_copy 0 xdut.xcore.ladder_in 0 1
+xladder_copy ladder_copy iref xdut.vbc 0 unit_cell
+
 .control
 dc vcode 0 255 1
 let iout = i(vload)
 * unit 8 headroom, Vds - Vdsat of its source and cascode
-let source_margin = v(xdut.xcore.xunit7.mid) - @m.xdut.xcore.xunit7.xmsource.msky130_fd_pr__nfet_01v8[vdsat]
-let cascode_margin = v(xdut.xcore.ladder_in) - v(xdut.xcore.xunit7.mid) - @m.xdut.xcore.xunit7.xmcascode.msky130_fd_pr__nfet_01v8[vdsat]
+let source_margin = v(xladder_copy.mid) - @m.xladder_copy.xmsource.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_margin = v(ladder_copy) - v(xladder_copy.mid) - @m.xladder_copy.xmcascode.msky130_fd_pr__nfet_01v8[vdsat]
 let bus_offset = v(xdut.obus) - v(xdut.dbus)
 set wr_singlescale
 set wr_vecnames

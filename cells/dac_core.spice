@@ -30,18 +30,4 @@ xarm2 lp2 ln2 arm2 obus dbus vssa ladder_switch
 xarm1 lp1 ln1 arm1 obus dbus vssa ladder_switch
 xarm0 lp0 ln0 arm0 obus dbus vssa ladder_switch
 
-* estimated wire loads until the core is drawn
-cwire_src0 src0 vssa 20f
-cwire_src1 src1 vssa 20f
-cwire_src2 src2 vssa 20f
-cwire_src3 src3 vssa 20f
-cwire_src4 src4 vssa 20f
-cwire_src5 src5 vssa 20f
-cwire_src6 src6 vssa 20f
-cwire_ladder_in ladder_in vssa 20f
-cwire_arm4 arm4 vssa 5f
-cwire_arm3 arm3 vssa 5f
-cwire_arm2 arm2 vssa 5f
-cwire_arm1 arm1 vssa 5f
-cwire_arm0 arm0 vssa 5f
 .ends dac_core

@@ -13,14 +13,27 @@ XR0a n0 r0 vssa sky130_fd_pr__res_high_po W=8 L=6.09
 XR0b r0 a0 vssa sky130_fd_pr__res_high_po W=8 L=6.09
 
 * series arms, R plus an always-on dummy of half the branch on-resistance;
-* each dummy is narrowed for its own node potential, which sits below the buses
-XRs4 in s4 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+* each dummy is narrowed for its own node potential, which sits below the buses;
+* each R is two 2R strings in parallel with their middles joined, so every segment is alike
+XRs4a in m4 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs4b m4 s4 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs4c in m4 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs4d m4 s4 vssa sky130_fd_pr__res_high_po W=8 L=6.09
 XMd4 n3 vdda s4 vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.22 nf=2 ad=3.254 as=3.254 pd=23.6 ps=23.6
-XRs3 n3 s3 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs3a n3 m3 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs3b m3 s3 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs3c n3 m3 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs3d m3 s3 vssa sky130_fd_pr__res_high_po W=8 L=6.09
 XMd3 n2 vdda s3 vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.59 nf=2 ad=3.361 as=3.361 pd=24.34 ps=24.34
-XRs2 n2 s2 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs2a n2 m2 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs2b m2 s2 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs2c n2 m2 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs2d m2 s2 vssa sky130_fd_pr__res_high_po W=8 L=6.09
 XMd2 n1 vdda s2 vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.79 nf=2 ad=3.419 as=3.419 pd=24.74 ps=24.74
-XRs1 n1 s1 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs1a n1 m1 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs1b m1 s1 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs1c n1 m1 vssa sky130_fd_pr__res_high_po W=8 L=6.09
+XRs1d m1 s1 vssa sky130_fd_pr__res_high_po W=8 L=6.09
 XMd1 n0 vdda s1 vssa sky130_fd_pr__nfet_01v8_lvt L=0.15 W=11.89 nf=2 ad=3.448 as=3.448 pd=24.94 ps=24.94
 
 * terminating 2R arm to the dump bus through one branch-size always-on switch
