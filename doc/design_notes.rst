@@ -3,7 +3,7 @@ Design notes
 
 Each entry is a failure met while the first circuit was brought up, with its cause and the fix
 that is in the netlists now. Every figure here comes from `signoff sim` or `signoff run` of the named
-bench on the schematic, with estimated wire loads; nothing has been extracted from a layout.
+bench on the schematic, with estimated wire loads, except where an entry names the drawn core.
 
 Reference pin left open at power-up
 -----------------------------------
@@ -99,3 +99,20 @@ Transient convergence
 The clocked benches stopped with "timestep too small" in the boost amplifier's fold sinks, at tt
 with the default tolerances and at ss_hot with reltol=1e-4 alone. The configuration sets
 reltol=1e-4 and gear integration for every simulation.
+
+Wire resistance in the drawn ladder
+-----------------------------------
+
+The first drawing of the core carried every net on 0.3 um met2 tracks joined by met1 spines at
+the right of the core, with single vias. The interleaved ladder puts the two segments of each
+string far apart, and `signoff extract` with parasitics = "rc" on a copy of signoff/core.toml
+found 85 to 100 ohm between the terminals of each arm net and up to 190 ohm on the nodes between
+the arms, against about 800 ohm for 2R and a switch. The extraction with capacitance only, which
+core_dnl simulates, does not show this. The ladder is now two rows of first segments and two of
+second segments with each low node's segments side by side, and its nets run on 1.6 um met3
+tracks and met4 spines placed over their own terminals, with arrays of vias, 2 um straps from the
+resistor heads and 0.9 um source and drain strips on the ladder switches. The same extraction
+then gives 20 to 24 ohm on each arm net, most of it in the contacts of the resistor heads and the
+switch strips, which every arm has alike; the arms differ by about 3 ohm. The unit sources return
+their current through a met3 sheet over the array for the same reason.
+

@@ -34,7 +34,8 @@ transistor-level cells.
 
 Every figure below is from the schematics, with estimated wire loads, as printed in spec/table.md
 by `signoff run signoff/withstanddac.toml` (signoff 1.6c) on 2026-12-25 at tt, ss_cold, ss_hot and
-ff_hot, with ten mismatch samples where a row has them. No layout has been extracted yet. The
+ff_hot, with ten mismatch samples where a row has them. The drawn core is signed off on its own
+(see Drawn core); these rows still simulate its schematic. The
 verdict of that run is SIGNOFF OPEN: dnl and glitch are missed and stay in signoff/pending with
 their best figures, and the rows of the model, the logic bench and the flow have no bench yet.
 
@@ -61,6 +62,42 @@ their best figures, and the rows of the model, the logic bench and the flow have
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
+## Drawn core
+
+The core level, dac_core, is drawn by layout/dac_core.py with klayout.db (`make layout`, which
+writes build/layout/dac_core.gds). The script reads every device size and the ladder's connections
+from the subcircuits in cells/, so a change of size in a schematic moves the drawing with it. From
+the bottom, the core holds the ladder's resistors, its always-on dummy switches, the five ladder
+pairs, the unit array and the seven thermometer pairs; doc/layout.png shows it.
+
+![dac_core](doc/layout.png)
+
+The unit array has 16 columns. The sources are two-finger elements in four rows and the cascodes
+two-finger islands in two rows, with the cascode rows in the middle, a row of dummy fingers at the
+top and at the bottom, and a dummy finger or island at both ends of every row. Every row holds
+each unit twice, at mirror places, and the rows of one device sit symmetrically about the middle
+of the array, so each unit's source and cascode gate area has its centroid on the array centre.
+tests/test_layout.py checks that on the GDS to 0.5 um, and that a copy with one unit's fingers
+moved fails. The sources return their current through a met3 sheet over the array.
+
+Each R of the ladder is two 2R strings in parallel with their middles joined, so all 28 segments
+are alike. The first segment of every string is in the lower two rows and the second at the
+point-mirror place in the upper two, which puts the centroid of every R and 2R at the ladder's
+centre. Ladder nets run on 1.6 um met3 tracks and met4 spines, because a few ohms of wire in an
+arm are a visible error in its weight. Each switch pair is mirrored about its common source.
+
+| Check, `signoff run signoff/core.toml` on 2026-12-25 | Result |
+|---|---|
+| drc, KLayout deck and Magic full rules | no violation |
+| lvs | match |
+| pex | extracted, 2503 fF of wiring capacitance |
+| core_dnl at tt, ss_cold, ss_hot, ff_hot (at most 0.5 LSB) | 0.054, 0.294, 0.113, 0.108 LSB |
+| strapped_cascode fault | caught by lvs |
+| Area | 94.3 um x 362.2 um, 34143 um2 |
+
+The extraction that core_dnl simulates holds capacitance only, so the ladder's wire resistance is
+kept small by construction (Design notes, Wire resistance in the drawn ladder).
+
 ## Ports
 
 | Port | Direction | Description |
@@ -85,8 +122,8 @@ and the tests, which are what CI runs, with
 
     make test
 
-`make test` runs pytest on the extractors and the logic netlist typer, then `signoff run` on each
-configuration in signoff/. `make sim BENCH=glitch CORNER=ss_cold` runs one bench at one corner.
+`make test` draws the core, runs pytest on the extractors, the logic netlist typer and the
+placement of the drawn core, then `signoff run` on each configuration in signoff/. `make sim BENCH=glitch CORNER=ss_cold` runs one bench at one corner.
 
 `signoff` is a tool that the project needs and does not contain. It judges what the project
 builds against the locked limits; its last line is the verdict, and only SIGNOFF PASS is signed
@@ -101,6 +138,7 @@ which also names every part that is not built yet.
 | rtl/ | dac_logic.sv and its Yosys script |
 | benches/ | ngspice decks, one per bench |
 | withstanddac/ | Extractors run as the decks' post scripts, and the script that types the gate netlist into SPICE |
-| tests/ | pytest, with written cases in tests/cases/ |
-| signoff/ | The locked limits, the configuration and the pending list |
-| doc/ | Design review table and design notes |
+| tests/ | pytest, with written cases in tests/cases/ and deliberate test bugs in tests/faults/ |
+| layout/ | The klayout.db script that draws the core, and the script of its picture (`make layout-png`) |
+| signoff/ | The locked limits, the configurations and the pending list |
+| doc/ | Design review table, design notes and the picture of the drawn core |
