@@ -1,16 +1,17 @@
 .subckt thermo_driver in outp outn vsw vdda vssa
 
-* input inverters
+* input inverters. The stacks xm11 and xm15 already hold the crossing above 0.87 of vsw, so the
+* turn-off paths (xm2, xm3 with xm8) are not starved: at ss_cold they set the driver's delay
 XM1 inverted_p in vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fast fall, prompt turn-on of outp
-XM2 inverted_p in vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow rise, late turn-off of outp
-XM3 inverted_n in vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ slow fall, late turn-off of outn
+XM2 inverted_p in vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ late turn-off of outp, no later than the stack needs
+XM3 inverted_n in vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ late turn-off of outn, as xm2
 XM4 inverted_n in vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast rise, prompt turn-on of outn
 
 * gate drive
 XM5 drive_p vdda inverted_p vssa sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate sized to match the xm7 inverter delay
 XM6 drive_p vssa inverted_p vdda sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pass gate, with xm5
 XM7 drive_n inverted_n vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ prompt fall turns outn on
-XM8 drive_n inverted_n vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ slow rise keeps the turn-off kick small
+XM8 drive_n inverted_n vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets the turn-off delay with xm3
 
 * the pull-up wells sit on vsw, so the pull-ups keep their full gate drive at ss_cold.
 * each dummy takes the opposite drive, so its channel forms while the pull-up beside it

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was brought up, with its cause and the fix
-that is in the netlists now. Every figure here comes from `signoff sim` or `signoff run` of the named
-bench on the schematic, with estimated wire loads; nothing has been extracted from a layout.
+Each entry is a failure met while the first circuit was brought up, with its cause and the fix that
+is in the netlists now. Every figure here comes from `signoff sim` or `signoff run` of the named
+bench on the schematic, with estimated wire loads, unless the entry names another deck; nothing has
+been extracted from a layout.
 
 Reference pin left open at power-up
 -----------------------------------
@@ -70,13 +71,65 @@ Midscale glitch at the corners
 ------------------------------
 
 With the 750 uA sinks the glitch met its limit at tt (13.2 pV·s) but reached 17.7 pV·s at
-ss_cold (127 to 128) and 19.2 pV·s at ff_hot (128 to 127). The thermometer current reaches iout
-directly, while the ladder current passes the out bus and its cascode first. The first ladder
-driver led the thermometer driver by 110 to 190 ps, against the plan's 50 ps. Matched to it within
-35 ps by two more inverters in each phase, the 128 to 127 glitch grew to 15.2 to 20.7 pV·s over
-the corners, because the ladder current then reached the load later still. The leading driver was
-restored (12.8 to 18.2 pV·s over the corners). These are the three recorded attempts; the row
-stays in the pending list with its best figure.
+ss_cold (127 to 128) and 19.2 pV·s at ff_hot (128 to 127). The first ladder driver led the
+thermometer driver by 110 to 190 ps. Matched to it within 35 ps by two more inverters in each
+phase, the 128 to 127 glitch grew to 15.2 to 20.7 pV·s over the corners, and with the leading
+driver restored the corners gave 12.8 to 18.2 pV·s.
+
+The cause was in the register outputs (finding R12 of the design review). Each dfrtp_1 drove a
+driver input and its 20 fF wire through one 1 um hvt pfet, so its output rose in about 1 ns from 10
+to 90 % at ss_cold and fell in 0.4 ns. Whichever segment's register output rose switched 0.25 to
+0.3 ns late, in both directions, and a fixed lead of either driver could only help one of them. A
+dfrtp_4 in its place gave sharp edges but reversed the fault, because its internal node rises
+through a 0.42 um hvt pfet into three output stages: its falling delay was 25 to 160 ps longer than
+its rising one over the corners, and the 128 to 127 glitch at ss_cold was 10.8 pV·s with the
+thermometer current 200 ps late. Every register output now drives a buf_8, which rtl/dac_logic.ys
+places with iopadmap. In a deck of the kit cells alone (a dfrtp_1 and buf_8 into one driver input
+and 20 fF), the rising delay was 1 to 28 ps shorter than the falling one at the four corners and at
+sf and fs at both temperature ends, with edges of 40 to 113 ps. A dfrtp_2 alone was as well matched
+but rose in 376 ps at ss_cold, which leaves the timing to the wire load.
+
+Ladder switch crossing
+----------------------
+
+The ladder driver's output inverters crossed near mid-supply, where both triode switches of a
+pair are off at ss_cold. The out-switch current then left 95 ps after the register output fell
+but arrived 172 ps after it rose (the glitch deck at ss_cold with the switch currents saved). The
+output inverters now have 4 um pull-ups and 0.5 um pull-downs, so the gates cross at 0.78 to 0.84
+of vdda over the corners and one switch of each pair always conducts. The difference fell to
+47 ps, and the 128 to 127 glitch at ff_hot from 11.0 to 8.7 pV·s.
+
+Segment skew over the corners
+-----------------------------
+
+The ladder current reaches the load through the out bus and its cascode, which adds 60 to 90 ps at
+ss_cold and 100 to 140 ps at ff_hot, while the gate delays at ss_cold are about twice those at
+ff_hot. No fixed delay in the ladder path suits both corners. Two more inverters in each ladder
+phase put the skew at ss_cold near zero (-57 and +1 ps) but at ff_hot to -70 and -73 ps, and the
+128 to 127 glitch there to 12.8 pV·s. The thermometer driver's turn-off paths (xm2, and xm3 with
+xm8) had been starved beyond what its crossing needs, which cost 70 ps at ss_cold and 4 ps at
+ff_hot. They were doubled in width, so the driver is faster at the slow corners only and its gates
+still cross above 0.87 of vsw.
+
+The glitch bench prints the skew in each direction as the time at which the changing
+thermometer pair's output current crosses half its swing, less the time at which the out
+cascode's current does. It is positive when the thermometer current switches later. The figures
+below are from `signoff sim signoff/withstanddac.toml glitch --corner CORNER` on the schematic.
+
+======= ============== ============== =========== ============= ================
+Corner  127 to 128     128 to 127     skew up     skew down     bus difference
+======= ============== ============== =========== ============= ================
+tt      7.13 pV·s      5.86 pV·s      -28 ps      +7 ps         35.1 mV
+ss_cold 6.19 pV·s      3.99 pV·s      +3 ps       +38 ps        29.5 mV
+ss_hot  8.08 pV·s      5.66 pV·s      -17 ps      +10 ps        37.6 mV
+ff_hot  8.13 pV·s      8.83 pV·s      -32 ps      +3 ps         40.0 mV
+======= ============== ============== =========== ============= ================
+
+The same bench in a scratch configuration of three crossings, outside the project, gave 5.94 and
+5.77 pV·s with skews of +31 and +86 ps at sf, 1.62 V, -40 C with high resistors, 7.82 and
+8.05 pV·s (-20 and +2 ps) at ff, 1.62 V, 85 C with low resistors, and 7.96 and 7.89 pV·s
+(-33 and +4 ps) at ff, 1.98 V, 85 C with high resistors. The full-scale step settles in 7.99 ns
+up and 3.53 ns down at ss_cold and in 5.55 and 3.94 ns at ss_hot, and power at tt is 7.35 mW.
 
 Bus offset in the ladder
 ------------------------

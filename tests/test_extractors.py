@@ -152,6 +152,67 @@ def test_glitch_step_is_placed_at_the_register_crossing():
     assert glitch_area(time, value, 5e-9, 15e-9, 5e-9, 0.0, 1.5625e-3) * 1e12 == pytest.approx(2.344, abs=0.01)
 
 
+def glitch_table(case="glitch_clean.txt"):
+    return read_table(CASES / case, transient.BENCHES["glitch"][0])
+
+
+def ramped_step(time, start, stop, low, high):
+    """low, then high from start to stop, with 100 ps linear edges centred on both times."""
+    rise = np.clip((time - start) / 100e-12 + 0.5, 0, 1)
+    fall = np.clip((time - stop) / 100e-12 + 0.5, 0, 1)
+    return low + (high - low) * (rise - fall)
+
+
+def set_segment_delays(table, thermo, ladder):
+    """Thermometer and out-bus currents that switch thermo[0] and ladder[0] after the up edge, thermo[1] and ladder[1] after the down edge."""
+    held = transient.periods(table)
+    up = transient.transitions(held, 127, 128)[0][0]
+    down = transient.transitions(held, 128, 127)[0][0]
+    time = table["scale"]
+    table["ithermo"] = ramped_step(time, up + thermo[0], down + thermo[1], 0.0, 250e-6)
+    table["iladder"] = ramped_step(time, up + ladder[0], down + ladder[1], 992e-6, 750e-6)
+    return table
+
+
+def test_segment_skew_and_its_sign():
+    found = transient.glitch_figures(glitch_table(), "t3")
+    assert found["skew_up_ps"] == pytest.approx(100, abs=2)
+    assert found["skew_down_ps"] == pytest.approx(-150, abs=2)
+
+
+def test_segment_skew_in_the_other_order():
+    table = set_segment_delays(glitch_table(), (1.6e-9, 1.9e-9), (1.75e-9, 1.8e-9))
+    found = transient.glitch_figures(table, "t3")
+    assert found["skew_up_ps"] == pytest.approx(-150, abs=2)
+    assert found["skew_down_ps"] == pytest.approx(100, abs=2)
+
+
+def test_segment_skew_ignores_a_kick_that_comes_back():
+    table = set_segment_delays(glitch_table(), (1.0e-9, 1.0e-9), (1.0e-9, 1.0e-9))
+    held = transient.periods(table)
+    up = transient.transitions(held, 127, 128)[0][0]
+    time = table["scale"]
+    # the out-bus current first dips past its half level for 100 ps, 600 ps after the edge
+    kick = (time > up + 0.5e-9) & (time < up + 0.6e-9)
+    table["iladder"][kick] = 800e-6
+    assert transient.glitch_figures(table, "t3")["skew_up_ps"] == pytest.approx(0, abs=2)
+
+
+def test_segment_skew_needs_both_currents_to_switch(tmp_path):
+    table = glitch_table()
+    table["ithermo"] = np.zeros_like(table["ithermo"])
+    with pytest.raises(RecordError, match="segment current moves"):
+        transient.glitch_figures(table, "t3")
+    late = set_segment_delays(glitch_table(), (1.0e-9, 1.0e-9), (11e-9, 1.0e-9))
+    with pytest.raises(RecordError, match="no crossing"):
+        transient.glitch_figures(late, "t3")
+    lines = (CASES / "glitch_clean.txt").read_text().splitlines()
+    cut = tmp_path / "no_ladder.txt"
+    cut.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    done = run("transient", "glitch", cut)
+    assert done.returncode != 0 and "no column iladder" in done.stderr
+
+
 def test_function_error_and_full_scale():
     found = transient.function_figures(read_table(CASES / "function_sequence.txt", transient.BENCHES["function"][0]))
     assert found["error_lsb"] == pytest.approx(0.4, abs=1e-3)

@@ -5,12 +5,13 @@ import sys
 import numpy as np
 
 from .records import RecordError, read_table, report
-from .waveforms import crossing, crossings, glitch_area, settling_time, window_mean
+from .waveforms import crossing, crossings, glitch_area, half_swing_time, settling_time, window_mean
 
 LSB = 7.8125e-6
 LOAD = 200.0
 SETTLED = 2e-9
 GLITCH_WINDOW = 10e-9
+SEGMENT_SWING = 100e-6
 
 
 def clock_edges(time, clock):
@@ -81,14 +82,32 @@ def step_figures(table):
     return figures
 
 
+def switching_time(time, current, edge, stop):
+    """Time at which a segment current crosses halfway between its settled levels before the edge and at the end of the hold."""
+    before = window_mean(time, current, edge - SETTLED, edge)
+    after = window_mean(time, current, stop - SETTLED, stop)
+    if abs(after - before) < SEGMENT_SWING:
+        raise RecordError(f"a segment current moves by {abs(after - before) * 1e6:.3g} uA at the edge at {edge:.4g} s")
+    return half_swing_time(time, current, edge, edge + GLITCH_WINDOW, before, after)
+
+
+def segment_skew(table, edge, stop):
+    """Switching time of the thermometer pair's output current less that of the ladder's out-bus current.
+
+    Positive when the thermometer current switches after the ladder current, in either direction.
+    """
+    time = table["scale"]
+    return switching_time(time, table["ithermo"], edge, stop) - switching_time(time, table["iladder"], edge, stop)
+
+
 def glitch_figures(table, line):
     held = periods(table)
     time, load = table["scale"], table["iload"] * LOAD
     signal = table[line]
     middle = (signal.min() + signal.max()) / 2
-    figures, bus_peak = {}, 0.0
-    for name, first, second, rising in (("glitch_up_pvs", 127, 128, True), ("glitch_down_pvs", 128, 127, False)):
-        worst = 0.0
+    figures, skews, bus_peak = {}, {}, 0.0
+    for name, first, second, rising in (("up", 127, 128, True), ("down", 128, 127, False)):
+        worst, skew = 0.0, 0.0
         for edge, stop in transitions(held, first, second):
             before = window_mean(time, load, edge - SETTLED, edge)
             after = window_mean(time, load, stop - SETTLED, stop)
@@ -96,16 +115,20 @@ def glitch_figures(table, line):
             worst = max(worst, glitch_area(time, load, edge, edge + GLITCH_WINDOW, step, before, after))
             window = (time >= edge) & (time <= edge + GLITCH_WINDOW)
             bus_peak = max(bus_peak, np.abs(table["bus_diff"][window]).max())
-        figures[name] = worst * 1e12
+            found = segment_skew(table, edge, stop)
+            skew = found if abs(found) > abs(skew) else skew
+        figures[f"glitch_{name}_pvs"] = worst * 1e12
+        skews[f"skew_{name}_ps"] = skew * 1e12
     figures["glitch_pvs"] = max(figures["glitch_up_pvs"], figures["glitch_down_pvs"])
     figures["bus_diff_peak_mv"] = bus_peak * 1e3
+    figures.update(skews)
     return figures
 
 
 BENCHES = {
     "function": (["scale", "iload", "clk", "rst_n", "code"], function_figures),
     "step": (["scale", "iload", "clk", "rst_n", "code"], step_figures),
-    "glitch": (["scale", "iload", "clk", "rst_n", "code", "t3", "bus_diff"], lambda table: glitch_figures(table, "t3")),
+    "glitch": (["scale", "iload", "clk", "rst_n", "code", "t3", "bus_diff", "ithermo", "iladder"], lambda table: glitch_figures(table, "t3")),
 }
 
 

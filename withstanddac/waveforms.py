@@ -1,4 +1,4 @@
-"""Settling time and glitch area of transient records."""
+"""Settling time, glitch area and switching times of transient records."""
 
 import numpy as np
 
@@ -84,3 +84,21 @@ def glitch_area(time, value, start, stop, step_time, before, after):
             # a sign change inside the interval: two triangles
             area += width * (first * first + second * second) / (2 * (abs(first) + abs(second)))
     return area
+
+
+def half_swing_time(time, value, start, stop, before, after):
+    """Last time in [start, stop] that the waveform crosses halfway from before to after.
+
+    The last crossing is taken, so a kick against the direction of the change that crosses
+    the half level and comes back does not count as the switching time.
+    """
+    time, value = check_wave(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise RecordError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    if not abs(after - before) > 0:
+        raise RecordError(f"the waveform does not change between {start:.4g} and {stop:.4g} s")
+    found = crossings(time, value, (before + after) / 2, after > before)
+    found = found[(found >= start) & (found <= stop)]
+    if found.size == 0:
+        raise RecordError(f"no crossing of {(before + after) / 2:.4g} between {start:.4g} and {stop:.4g} s")
+    return found[-1]

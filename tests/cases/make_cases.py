@@ -69,6 +69,16 @@ def clocked(codes, response, fine):
     return {"time": time, "iload": response(time), "clk": clock, "rst_n": reset, "code": code}
 
 
+def segment_currents(time, up, down):
+    """Thermometer and out-bus currents of a 127 to 128 step at edge 2 and back at edge 5.
+
+    up and down give the delays of the thermometer and ladder edges after the clock edge.
+    """
+    thermo = ramp(time, [(edge(2) + up[0], True), (edge(5) + down[0], False)], 0.0, 250e-6)
+    ladder = 750e-6 + 242e-6 - ramp(time, [(edge(2) + up[1], True), (edge(5) + down[1], False)], 0.0, 242e-6)
+    return {"ithermo": thermo, "iladder": ladder}
+
+
 def main():
     linearity("linearity_ideal.txt", {}, "perfect staircase, DNL and INL 0, LSB 7.8125 uA")
     linearity("linearity_inl_late.txt", {60: 0.3, 200: -0.5}, "INL +0.3 at 60 and -0.5 at 200; worst INL 0.5 at 200, worst DNL 0.5 at step 199")
@@ -119,7 +129,8 @@ def main():
         record = clocked(codes, response, (2, 5))
         record["t3"] = register(record["time"])
         record["bus_diff"] = np.where(response(record["time"]) > ZERO + 128.5 * LSB, 2e-3, 0.0)
-        write(name, record, note)
+        record.update(segment_currents(record["time"], (1.9e-9, 1.8e-9), (1.6e-9, 1.75e-9)))
+        write(name, record, note + "; skew +100 ps up and -150 ps down")
 
     # function: each sample off the endpoint line by a known amount
     codes = [0, 0, 255, 255, 127, 127, 128, 31, 32]
