@@ -8,7 +8,9 @@ vload vdda load_top 0
 rload load_top iout 200
 cload vdda iout 0.5p
 
-xdut vdda 0 vddd 0 iref clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 iout withstanddac
+* the pin current through a sense source, so the glitch bench can split it into its segments
+vpin iout iout_pin 0
+xdut vdda 0 vddd 0 iref clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 iout_pin withstanddac
 
 * 50 MHz clock, rising at 10 ns and every 20 ns after; codes and reset enter through kit buffers
 vclk clk_source 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)

@@ -19,16 +19,17 @@ rd2 low_source d2_source 1
 rd1 low_source d1_source 1
 rd0 low_source d0_source 1
 
-* channel currents of the changing thermometer pair's out device and of the out cascode, for the skew
-.save v(xdut.t3) v(xdut.xanalog.obus) v(xdut.xanalog.dbus)
-.save @m.xdut.xanalog.xcore.xpair3.xmout.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xanalog.xout.xmocas.msky130_fd_pr__nfet_01v8_lvt[id]
+* the ladder's share of the pin current passes the out cascode and the thermometer share is the
+* rest; the drawn core's own devices have no schematic names once it is extracted
+.save v(xdut.t3) v(xdut.xanalog.obus) v(xdut.xanalog.dbus) i(vpin)
+.save @m.xdut.xanalog.xout.xmocas.msky130_fd_pr__nfet_01v8_lvt[id]
 .control
 tran 10p 332n
 .include record.spice
 let t3 = v(xdut.t3)
 let bus_diff = v(xdut.xanalog.obus) - v(xdut.xanalog.dbus)
-let ithermo = @m.xdut.xanalog.xcore.xpair3.xmout.msky130_fd_pr__nfet_01v8_lvt[id]
 let iladder = @m.xdut.xanalog.xout.xmocas.msky130_fd_pr__nfet_01v8_lvt[id]
+let ithermo = i(vpin) - iladder
 wrdata glitch.txt iload clk rst_n code t3 bus_diff ithermo iladder
 .endc
 .end
