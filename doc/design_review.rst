@@ -109,3 +109,47 @@ stands in the pending list of signoff/pending.
        80 um. The figure fell to 13.2 pV·s at tt and power rose to 7.3 mW. Over the four corners the
        signoff run gives 12.8 to 18.2 pV·s, so the glitch row stays in the pending list.
      - glitch bench at every corner
+   * - R12
+     - blocker
+     - Glitch at ss_cold, 18.2 pV·s (127 to 128) and 16.2 (128 to 127). The register outputs rose in
+       about 1 ns and fell in 0.4 ns, so in either direction the segment whose register output rose
+       switched 0.25 to 0.3 ns after the other had left, and the load lost about 200 uA for 0.35 ns.
+     - Every register output drives a buf_8, placed by rtl/dac_logic.ys, so both edges are sharp and
+       of equal delay; the ladder driver crosses high so one switch of each pair always conducts, and
+       the thermometer driver's turn-off paths were widened. The glitch bench prints the skew between
+       the thermometer and ladder currents at the load in each direction (skew_up_ps, skew_down_ps).
+     - glitch bench at every corner, on the extracted core
+   * - R13
+     - blocker
+     - DNL at ss_cold, 0.638 LSB. The boost amplifier's output sat 0.11 V under the 1.62 V rail, below
+       its load's Vdsat, so its gain collapsed and the bus offset moved by 1.15 mV at every
+       thermometer carry.
+     - AMPLIFIER_R13
+     - linearity bench printing the bus offset change across the worst thermometer carry
+       (carry_offset_mv); loop bench printing the low-frequency loop gain at codes 0 and 255
+       (loop_gain_db); supply bench at the crossings
+   * - R14
+     - major
+     - DNL from the random bus offset: 1.7 mV sigma over the 40 draws, up to 3.35 mV, about 0.37 LSB
+       of the 0.5 LSB limit at 0.11 LSB/mV.
+     - AMPLIFIER_R14
+     - dnl row, ten samples at four corners, on the extracted core
+   * - R15
+     - major
+     - Step up at ss_cold, 8.2 ns. After 5 ns the output sat 0.55 LSB high and crept back with an 8 ns
+       time constant.
+     - The slow component was the cascode gate vbc, kicked through the shared pmos mirror gate by the
+       switch rail's drop at the step. The vbc replica runs at 300 uA and the rail has a pmos
+       reference of its own (Design notes, Settling tail after a full-scale step).
+     - step bench at ss_cold and ss_hot, printing the error at 5 ns (error_5ns_lsb)
+   * - R16
+     - minor
+     - The zero-scale output is the out bus's 750 uA standing sink, 37.5 % of full scale, and was
+       nowhere stated.
+     - The function bench prints zero_scale_ma at every corner, and the README gives it.
+     - function bench at every corner
+   * - R17
+     - minor
+     - On a fresh machine `make function` failed before numpy was installed by hand.
+     - The make targets install the packages in requirements.txt before they use them.
+     - .ci/run with an empty HOME
