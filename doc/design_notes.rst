@@ -131,6 +131,36 @@ The same bench in a scratch configuration of three crossings, outside the projec
 (-33 and +4 ps) at ff, 1.98 V, 85 C with high resistors. The full-scale step settles in 7.99 ns
 up and 3.53 ns down at ss_cold and in 5.55 and 3.94 ns at ss_hot, and power at tt is 7.35 mW.
 
+Midscale glitch with the drawn core
+-----------------------------------
+
+With dac_core extracted from build/layout/dac_core.gds and the register outputs buffered by
+buf_8, the glitch meets its limit at the four corners. The figures below are from
+`signoff sim signoff/withstanddac.toml glitch --corner tt,ss_cold,ss_hot,ff_hot` on the extracted
+core. An earlier run that gave 17.0 pV·s from 128 to 127 at tt, with skews of +42 and -106 ps,
+took its logic netlist from before the buf_8 outputs were added, so its register outputs were the
+slow dfrtp_1 edges described above.
+
+======= ============== ============== =========== ============= ================
+Corner  127 to 128     128 to 127     skew up     skew down     bus difference
+======= ============== ============== =========== ============= ================
+tt      8.09 pV·s      9.68 pV·s      -36 ps      -26 ps        33.4 mV
+ss_cold 7.35 pV·s      6.33 pV·s      -2 ps       -4 ps         27.5 mV
+ss_hot  9.21 pV·s      10.22 pV·s     -19 ps      -26 ps        35.8 mV
+ff_hot  9.13 pV·s      12.67 pV·s     -37 ps      -27 ps        38.7 mV
+======= ============== ============== =========== ============= ================
+
+At ff_hot from 128 to 127 the thermometer current has left 0.45 ns after the clock edge and the
+out cascode's current has reached 930 uA by 0.6 ns, but it reaches 1000 uA only at 1.4 ns and
+then overshoots to 1013 uA while the buses come back together. About 8 pV·s of the 12.7 pV·s lie
+in that tail, which the boost loop sets and the drivers cannot reach. Two wider ladder drivers
+were simulated at tt and ff_hot on the extracted core. A phase split of twice the width moved the
+ladder 2 to 3 ps earlier and changed the glitch by less than 0.2 pV·s. With the output inverters
+also 1.5 times wider (6 um pull-ups, 0.75 um pull-downs, the same crossing ratio) the ladder moved
+10 to 20 ps earlier, and the glitch became 7.12 and 9.18 pV·s at tt and 7.95 and 12.35 pV·s at
+ff_hot. Neither change is kept, because a ladder lead bought with gate delay grows at the slow
+corners while the tail it must cover is longest at ff_hot.
+
 Bus offset in the ladder
 ------------------------
 
