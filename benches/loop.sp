@@ -31,6 +31,7 @@ let gain_db = db((tv * ti - 1) / (tv + ti + 2))
 let gain_phase = 180 / pi * cph((tv * ti - 1) / (tv + ti + 2))
 meas ac ugf_code0 when gain_db = 0 fall = 1
 meas ac phase_code0 find gain_phase at = ugf_code0
+let gain_code0_db = gain_db[0]
 
 alterparam level = 1
 reset
@@ -46,12 +47,16 @@ let gain_db = db((tv * ti - 1) / (tv + ti + 2))
 let gain_phase = 180 / pi * cph((tv * ti - 1) / (tv + ti + 2))
 meas ac ugf_code255 when gain_db = 0 fall = 1
 meas ac phase_code255 find gain_phase at = ugf_code255
+let gain_code255_db = gain_db[0]
 
 let margin_code0_deg = 180 + ac2.phase_code0
 let margin_code255_deg = 180 + phase_code255
 let phase_margin_deg = (margin_code0_deg lt margin_code255_deg) * margin_code0_deg + (margin_code0_deg ge margin_code255_deg) * margin_code255_deg
+let gain_code0_db = ac2.gain_code0_db
+let loop_gain_db = (gain_code0_db lt gain_code255_db) * gain_code0_db + (gain_code0_db ge gain_code255_db) * gain_code255_db
 let ugf_code0_mhz = ac2.ugf_code0 / 1e6
 let ugf_code255_mhz = ugf_code255 / 1e6
 print phase_margin_deg margin_code0_deg margin_code255_deg ugf_code0_mhz ugf_code255_mhz
+print loop_gain_db gain_code0_db gain_code255_db
 .endc
 .end

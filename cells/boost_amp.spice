@@ -1,36 +1,50 @@
 .subckt boost_amp inp inn out ibias vdda vssa
 
 * bias from ibias
-XMB ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ 20 uA diode, 8 um fingers set the pmos mirror unit
-XMSP nsr ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=32 nf=4 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ 20 uA into the nmos reference, so the 3 pF of sink gates charge in about 120 ns at power-up
-XMSN nsr nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=3.48 as=3.48 pd=16.87 ps=16.87 $ nmos reference, long so the sinks run at low gm
-XMNP ncg ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=3.48 as=3.48 pd=24.9 ps=24.9 $ 5 uA into the cascode gate stack
+XMB ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=32 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 20 uA diode
+XMSP nsr ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=32 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 20 uA into the nmos reference
+XMSN nsr nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=3.48 as=3.48 pd=16.87 ps=16.87 $ nmos reference
+XMNP ncg ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ 5 uA into the cascode gate stack
 XMNY ncg ncg ncz vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ cascode replica at the cascode current density
-XMNZ ncz ncz vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=4.35 as=4.35 pd=31.7 ps=31.7 $ wide diode, sets the fold nodes near 0.58 V
-XMPN pcg nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ 5 uA out of the left cascode gate
-XMPY pcg pcg vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=1.1 nf=1 ad=0.479 as=0.479 pd=4.17 ps=4.17 $ narrow diode, puts about 0.3 V across the left load
-XMQN pld nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 40 uA for the load reference, so the 3.5 pF of load gates settle in about 100 ns at power-up
-XMQ pld pld vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=128 nf=16 ad=20.88 as=20.88 pd=149.22 ps=149.22 $ load reference at the loads' current density
+XMNZ ncz ncz vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=4.35 as=4.35 pd=31.7 ps=31.7 $ wide diode, sets the fold nodes near 0.6 V
+XMPN pcg nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ 5 uA out of the pmos cascode gate
+XMPY pcg pcg vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=1.1 nf=1 ad=0.479 as=0.479 pd=4.17 ps=4.17 $ narrow diode, leaves the top sources 0.3 to 0.4 V
 
 * input pair
-XMT tail ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=128 nf=16 ad=20.9 as=20.9 pd=149 ps=149 $ 80 uA tail, 16 units
-XM1 foldl inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=17.4 as=17.4 pd=123 ps=123 $ 100 um2 for about 2 mV of bus offset sigma; at L=2 the loop fell to 34 degrees at ff_hot
-XM2 foldr inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=17.4 as=17.4 pd=123 ps=123 $ as XM1, both in their own well tied to tail
+XMT tail ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=128 nf=16 ad=20.88 as=20.88 pd=149.2 ps=149.2 $ 80 uA tail
+XM1 foldl inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=17.4 as=17.4 pd=123.5 ps=123.5 $ small for speed, the servo below sets the offset
+XM2 foldr inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=17.4 as=17.4 pd=123.5 ps=123.5 $ as XM1, both in their own well tied to tail
 
-* folding sinks, mirror and cascodes
-XMFL foldl nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=20 nf=10 ad=3.48 as=3.48 pd=27.5 ps=27.5 $ 50 uA fixed sink, long and low gm so it adds little offset
-XMFR foldr nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=20 nf=10 ad=3.48 as=3.48 pd=27.5 ps=27.5 $ as XMFL
-XMML foldl dl vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 ad=0.652 as=0.652 pd=5.37 ps=5.37 $ 22 uA mirror, small to keep its pole well above the crossover
-XMMR foldr dl vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=1.5 nf=1 ad=0.652 as=0.652 pd=5.37 ps=5.37 $ as XMML
-XMCL dl ncg foldl vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ 32 uA cascode near weak inversion for a fast fold node
-XMCR out ncg foldr vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ as XMCL
-
-* load
-XMLL tl pld vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=104 nf=13 ad=17.4 as=17.4 pd=124 ps=124 $ 32 uA at low density, vdsat about 0.13 V
-XMLR out pld vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=104 nf=13 ad=17.4 as=17.4 pd=124 ps=124 $ as XMLL, no cascode so the output reaches 1.45 V at ss_cold
-XMPL dl pcg tl vdda sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 ad=3.48 as=3.48 pd=24.9 ps=24.9 $ left side only, matches the left load's vds to the output's
+* fold mirror, cascodes and top sources
+XMFL foldl dl vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 93 uA, small so the mirror pole stays well above the crossover; the servo takes out its mismatch
+XMFR foldr dl vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ as XMFL
+XMCL dl ncg foldl vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 45 uA cascode near weak inversion
+XMCR first ncg foldr vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ as XMCL
+XMPL dl pcg tl vdda sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ pmos cascode
+XMPR first pcg tr vdda sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ as XMPL
+XMTL tl ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=72 nf=9 ad=12.76 as=12.76 pd=91.19 ps=91.19 $ 45 uA top source
+XMTR tr ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=72 nf=9 ad=12.76 as=12.76 pd=91.19 ps=91.19 $ as XMTL
 
 * compensation
-XRZ out ccz vssa sky130_fd_pr__res_high_po W=1 L=2 $ about 1 kohm, its zero buys the phase lost to the mirror and fold poles
-XCC ccz vssa sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 0.29 pF sets the crossover near 210 MHz
+XRZ first ccz vssa sky130_fd_pr__res_high_po W=1 L=2 $ about 1 kohm, its zero buys back the follower phase
+XCC ccz inp sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 0.29 pF, returned to the dump bus so the gate follows that bus when a step moves it
+
+* follower, lifts the first stage to the cascode gate so that neither needs the last 0.1 V of supply
+XMFN fsg nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ 20 uA, so the kick that a step couples into fsg decays in about 1 ns
+XMFD fsg fsg vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=48 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ diode near weak inversion
+XMFS out fsg vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=180 nf=18 ad=29 as=29 pd=205.8 ps=205.8 $ 75 uA, wide so it stays saturated 0.1 V under the supply
+XMF vssa first out out sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ in its own well
+
+* offset servo: a slow, large pair integrates the bus difference on XCT and trims the fold currents
+XRA1 inp ga1 vssa sky130_fd_pr__res_high_po W=0.35 L=20 $ 20 kohm keeps the servo gates off the buses at the loop crossover
+XRA2 inn ga2 vssa sky130_fd_pr__res_high_po W=0.35 L=20 $ as XRA1
+XMAT atail ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=3.2 nf=1 ad=1.392 as=1.392 pd=10.47 ps=10.47 $ 2 uA
+XA1 adl ga1 atail atail sky130_fd_pr__pfet_01v8_lvt L=2 W=400 nf=40 ad=60.9 as=60.9 pd=432.2 ps=432.2 $ 800 um2 for 0.54 mV of offset sigma
+XA2 trim ga2 atail atail sky130_fd_pr__pfet_01v8_lvt L=2 W=400 nf=40 ad=60.9 as=60.9 pd=432.2 ps=432.2 $ as XA1, both in their own well tied to atail so the bus common mode moves no charge
+XAL adl adl vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=24 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ large for matching, wide so adl stays 0.2 V under atail at ff_hot
+XAR trim adl vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=24 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ as XAL
+XCT trim vssa sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF sets the servo crossover near 1 MHz
+XMTT ttail ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=25.6 nf=4 ad=5.568 as=5.568 pd=40.14 ps=40.14 $ 16 uA trims 10 mV of main offset
+XTL foldr adl ttail ttail sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ pmos trim pair, works with its gates anywhere from 0.3 to 0.7 V; crossed so the servo adds to the main gain
+XTR foldl trim ttail ttail sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ as XTL, both in their own well tied to ttail
 .ends

@@ -55,6 +55,41 @@ def test_headroom_is_printed_at_the_listed_codes():
     assert found["bus_offset_mv"] == pytest.approx(1, rel=1e-6)
 
 
+def offset_record(tmp_path, offsets):
+    lines = (CASES / "linearity_ideal.txt").read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row, offset in zip(rows, offsets):
+        row[4] = f"{offset:.10e}"
+    record = tmp_path / "offsets.txt"
+    record.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    return record
+
+
+@pytest.mark.parametrize("small, large", [(96, 192), (192, 96)])
+def test_carry_offset_takes_the_largest_carry(tmp_path, small, large):
+    offsets = np.full(256, 1e-3)
+    offsets[small:] += 0.2e-3
+    offsets[large:] -= 0.7e-3
+    offsets[100] += 5e-3
+    found = linearity.figures(offset_record(tmp_path, offsets))
+    assert found["carry_offset_mv"] == pytest.approx(0.7, abs=1e-6)
+    assert found["carry_offset_code"] == large
+
+
+def test_carry_offset_needs_every_code(tmp_path):
+    with pytest.raises(RecordError, match="255 bus offsets"):
+        linearity.carry_offset(np.zeros(255))
+    lines = (CASES / "linearity_ideal.txt").read_text().splitlines()
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines[:33] + [lines[33].rsplit(" ", 1)[0] + " 1.0e-0q"] + lines[34:]) + "\n")
+    with pytest.raises(RecordError, match="not a number"):
+        linearity.figures(garbled)
+    without = tmp_path / "without.txt"
+    without.write_text("\n".join(line.rsplit(" ", 1)[0] for line in lines) + "\n")
+    with pytest.raises(RecordError, match="no column bus_offset"):
+        linearity.figures(without)
+
+
 def test_falling_staircase_fails():
     with pytest.raises(RecordError, match="not above zero scale"):
         linearity.figures(CASES / "linearity_falling.txt")

@@ -8,6 +8,7 @@ from .records import RecordError, read_table, report
 
 CODES = 256
 HEADROOM_CODES = (0, 16, 31, 128, 255)
+CARRIES = tuple(range(32, CODES, 32))
 
 
 def endpoint(currents):
@@ -31,6 +32,16 @@ def worst(values):
     return values[index], index
 
 
+def carry_offset(offsets):
+    """The change of bus offset across the thermometer carry where it is largest, with the upper code of that carry."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size != CODES:
+        raise RecordError(f"{offsets.size} bus offsets where {CODES} are needed")
+    steps = offsets[list(CARRIES)] - offsets[[code - 1 for code in CARRIES]]
+    step, index = worst(steps)
+    return step, CARRIES[index]
+
+
 def figures(path):
     table = read_table(path, ["scale", "iout", "source_margin", "cascode_margin", "bus_offset"])
     if table["scale"].size != CODES or np.abs(table["scale"] - np.arange(CODES)).max() > 1e-6:
@@ -44,6 +55,9 @@ def figures(path):
         found[f"source_margin_mv_code{code}"] = table["source_margin"][code] * 1e3
         found[f"cascode_margin_mv_code{code}"] = table["cascode_margin"][code] * 1e3
     found["bus_offset_mv"] = table["bus_offset"][CODES // 2] * 1e3
+    step, code = carry_offset(table["bus_offset"])
+    found["carry_offset_mv"] = abs(step) * 1e3
+    found["carry_offset_code"] = code
     return found
 
 
