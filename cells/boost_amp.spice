@@ -36,15 +36,23 @@ XMFS out fsg vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=180 nf=18 ad=29 as=29 pd=
 XMF vssa first out out sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ in its own well
 
 * offset servo: a slow, large pair integrates the bus difference on XCT and trims the fold currents
-XRA1 inp ga1 vssa sky130_fd_pr__res_high_po W=0.35 L=20 $ 20 kohm keeps the servo gates off the buses at the loop crossover
-XRA2 inn ga2 vssa sky130_fd_pr__res_high_po W=0.35 L=20 $ as XRA1
-XMAT atail ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=3.2 nf=1 ad=1.392 as=1.392 pd=10.47 ps=10.47 $ 2 uA
-XA1 adl ga1 atail atail sky130_fd_pr__pfet_01v8_lvt L=2 W=400 nf=40 ad=60.9 as=60.9 pd=432.2 ps=432.2 $ 800 um2 for 0.54 mV of offset sigma
-XA2 trim ga2 atail atail sky130_fd_pr__pfet_01v8_lvt L=2 W=400 nf=40 ad=60.9 as=60.9 pd=432.2 ps=432.2 $ as XA1, both in their own well tied to atail so the bus common mode moves no charge
-XAL adl adl vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=24 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ large for matching, wide so adl stays 0.2 V under atail at ff_hot
-XAR trim adl vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=24 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ as XAL
+XRA1 inp ga1 vssa sky130_fd_pr__res_high_po W=0.35 L=5 $ 5 kohm keeps the servo gates off the buses at the loop crossover
+XRA2 inn ga2 vssa sky130_fd_pr__res_high_po W=0.35 L=5 $ as XRA1
+XMAT atail ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=12.8 nf=2 ad=3.712 as=3.712 pd=26.76 ps=26.76 $ 8 uA
+XA1 adl ga1 atail atail sky130_fd_pr__pfet_01v8_lvt L=4 W=200 nf=20 ad=31.9 as=31.9 pd=226.4 ps=226.4 $ 800 um2 for 0.54 mV of offset sigma
+XA2 trim ga2 atail atail sky130_fd_pr__pfet_01v8_lvt L=4 W=200 nf=20 ad=31.9 as=31.9 pd=226.4 ps=226.4 $ as XA1, both in their own well tied to atail so the bus common mode moves no charge
+XAL adl adl vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ long for matching, wide so adl stays 0.2 V under atail at ff_hot
+XAR trim adl vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ as XAL
 XCT trim vssa sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF sets the servo crossover near 1 MHz
 XMTT ttail ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=25.6 nf=4 ad=5.568 as=5.568 pd=40.14 ps=40.14 $ 16 uA trims 10 mV of main offset
 XTL foldr adl ttail ttail sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ pmos trim pair, works with its gates anywhere from 0.3 to 0.7 V; crossed so the servo adds to the main gain
 XTR foldl trim ttail ttail sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ as XTL, both in their own well tied to ttail
+
+* servo start-up: until adl comes up, kick pulls atail, adl and trim up and ties trim to adl, so the servo starts balanced
+XKP kick ibias vdda vdda sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.1 uA pull-up
+XKN kick adl vssa vssa sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls kick down once adl passes about 0.4 V
+XKA vdda kick atail vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the servo pair wells
+XKB vdda kick adl vssa sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the servo load gates until kick falls
+XKC vdda kick trim vssa sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges XCT alongside
+XKS trim kick adl vssa sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in operation
 .ends
