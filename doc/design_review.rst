@@ -124,7 +124,9 @@ stands in the pending list of signoff/pending.
      - DNL at ss_cold, 0.638 LSB. The boost amplifier's output sat 0.11 V under the 1.62 V rail, below
        its load's Vdsat, so its gain collapsed and the bus offset moved by 1.15 mV at every
        thermometer carry.
-     - AMPLIFIER_R13
+     - The folded cascode now sits mid-rail and drives the out cascode's gate through a pmos
+       follower, so neither the first stage nor the follower's source needs the last 0.1 V of the
+       supply at ss_cold. Compensation is returned to the dump bus.
      - linearity bench printing the bus offset change across the worst thermometer carry
        (carry_offset_mv); loop bench printing the low-frequency loop gain at codes 0 and 255
        (loop_gain_db); supply bench at the crossings
@@ -132,7 +134,10 @@ stands in the pending list of signoff/pending.
      - major
      - DNL from the random bus offset: 1.7 mV sigma over the 40 draws, up to 3.35 mV, about 0.37 LSB
        of the 0.5 LSB limit at 0.11 LSB/mV.
-     - AMPLIFIER_R14
+     - A slow offset servo with an 800 um2 pfet_01v8_lvt input pair integrates the bus difference
+       on 1 pF and trims the fold currents, so the bus offset is set by the servo's matching and
+       not by the fast pair or the fold mirror. Its crossover sits near 1 MHz, far below the main
+       loop's, and a start-up path brings it up balanced within the reset period.
      - dnl row, ten samples at four corners, on the extracted core
    * - R15
      - major

@@ -8,10 +8,12 @@ ladder of res_high_po whose five arms are steered by nfet_01v8_lvt triode pairs 
 a dump bus. Every series arm of the ladder carries an always-on dummy switch of half the branch
 on-resistance, sized for its own node potential, and the terminating 2R arm carries a full-size
 one, so the ladder stays R'-2R' as supply and temperature move the switch resistance. A
-folded-cascode boost amplifier holds the out bus on the dump bus, and a 750 uA standing sink on
-each bus keeps both bus cascodes conducting at every code. The thermometer decoder and the 12-bit
-retiming register are SystemVerilog, synthesised onto sky130_fd_sc_hd and simulated as the kit's
-transistor-level cells.
+folded-cascode boost amplifier with a pmos follower output holds the out bus on the dump bus, and a
+slow offset servo with a large input pair trims its fold currents, so the bus offset is set by the
+servo's matching. A 750 uA standing sink on each bus keeps both bus cascodes conducting at every
+code. The thermometer decoder and the 12-bit retiming register are SystemVerilog, synthesised onto
+sky130_fd_sc_hd and simulated as the kit's transistor-level cells, and each register output drives
+a buf_8 so that the switch drivers see sharp edges of equal delay in both directions.
 
 ```
  D[7:0] --+-----------+ T[6:0] +-----------------+ low swing +------------------+
@@ -112,9 +114,8 @@ kept small by construction (Design notes, Wire resistance in the drawn ladder).
 
 ## Running it
 
-On a fresh machine with ngspice, Yosys with read_slang, the SKY130 kit under PDK_ROOT and the
-`signoff` command, and after `python3 -m pip install numpy pytest`, the whole converter at the
-typical corner runs with
+On a fresh machine with ngspice, Yosys with read_slang, Magic, Netgen, KLayout, the SKY130 kit
+under PDK_ROOT and the `signoff` command, the whole converter at the typical corner runs with
 
     make function
 
@@ -122,7 +123,7 @@ and the tests, which are what CI runs, with
 
     make test
 
-`make test` draws the core, runs pytest on the extractors, the logic netlist typer and the
+Both install the Python packages of requirements.txt first. `make test` draws the core, runs pytest on the extractors, the logic netlist typer and the
 placement of the drawn core, then `signoff run` on each configuration in signoff/. `make sim BENCH=glitch CORNER=ss_cold` runs one bench at one corner.
 
 `signoff` is a tool that the project needs and does not contain. It judges what the project
