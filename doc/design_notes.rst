@@ -111,10 +111,13 @@ xm8) had been starved beyond what its crossing needs, which cost 70 ps at ss_col
 ff_hot. They were doubled in width, so the driver is faster at the slow corners only and its gates
 still cross above 0.87 of vsw.
 
-The glitch bench prints the skew in each direction as the time at which the changing
-thermometer pair's output current crosses half its swing, less the time at which the out
-cascode's current does. It is positive when the thermometer current switches later. The figures
-below are from `signoff sim signoff/withstanddac.toml glitch --corner CORNER` on the schematic.
+The glitch bench prints the skew in each direction as the time at which the thermometer share of
+the current crosses half its swing, less the time at which the out cascode's current does. It is
+positive when the thermometer current switches later. The figures below are from
+`signoff sim signoff/withstanddac.toml glitch --corner CORNER` on the schematic, when the
+thermometer share was still read from the changing pair's out device. With the core extracted its
+devices have no schematic names, so the bench now takes the thermometer share as the pin current
+(a sense source in the bench) less the out cascode's current.
 
 ======= ============== ============== =========== ============= ================
 Corner  127 to 128     128 to 127     skew up     skew down     bus difference
@@ -176,6 +179,55 @@ pair was lengthened from 0.5 to 1 um (100 um2 each), which brought the offset si
 DNL at tt to 0.10 to 0.48 LSB. A 2 um channel gave more but left 34 degrees of phase margin at
 ff_hot. The dummies were sized again for their node potentials at each step.
 
+Boost amplifier headroom at ss_cold
+-----------------------------------
+
+The first boost amplifier drove the out cascode gate from its folded-cascode output, whose pmos
+load had no cascode. At ss_cold and code 255 that gate sits at 1.51 V, 0.11 V under the supply, so
+the load ran in triode: the bus offset moved by 1.15 mV at every thermometer carry and every carry
+gained 0.24 LSB of DNL (finding R13 of the design review). A wider load does not help, because a
+pmos 0.1 V under the supply at -40 C keeps about 20 uS of output conductance at 30 uA even deep in
+weak inversion, which holds the stage gain near 40. A native out cascode (nfet_03v3_nvt) needs only
+0.2 to 0.33 V of gate drive, but its gate then falls to 0.63 V at ff_hot, under the output range of
+the folded cascode, so it was not taken.
+
+The folded cascode now runs mid-rail, between 0.83 and 1.05 V over the corners, with cascoded top
+sources, and a pmos follower lifts its output to the gate. The follower's current source must stay
+saturated 0.1 V under the supply. At the density of the bias mirror (L = 2 um) it fell into triode
+at ss_cold and code 255, where its channel capacitance loaded the gate and the crossover fell to 96
+MHz. It is now a wide L = 0.5 um device biased near weak inversion from its own diode. The
+compensation capacitor returns to the dump bus, so the gate follows a step of the dump bus at once
+and the loop corrects only the rest.
+
+Offset servo of the boost amplifier
+-----------------------------------
+
+The offset budget of 0.75 mV sigma needs about 400 um2 per input device, and such a pair cannot sit
+in a loop that crosses over near 150 MHz at 40 uA: its gate capacitance, including the channel
+charge that it feeds forward to the drain, left 27 to 36 degrees of phase margin at ff_hot in the
+loop bench. With the follower replaced by an ideal one and the junctions removed, 400 um2 per
+device still left 42 to 57 degrees at ff_hot, against 80 degrees for 100 um2. The fast path
+therefore keeps the 100 um2 pair and a small fold mirror, with an offset of several millivolts, and
+a slow servo sets the offset. An 800 um2 pair at 4 uA a side, behind 5 kohm from each bus,
+integrates the bus difference on 1 pF and steers a 16 uA pmos pair into the fold nodes, which
+cancels a main-path offset of 5 mV to within 0.17 to 0.5 mV.
+
+Three servo arrangements failed first. With the servo pair's body on its tail and a narrow nmos
+load, the pair ran 13 mV from triode at ff_hot and cancelled nothing. With the body on vdda the
+gates carry the bus common mode against the well, so after a full-scale step the out bus charged
+them through 20 kohm for tens of nanoseconds, through the out cascode, and settling_up at ss_cold
+grew from 8.2 to 10.5 ns. A pfet_01v8 pair, which matches twice as well, has no headroom at
+ss_cold, where its tail reached 1.61 V. The pair now has its body on its tail, so the bus common
+mode moves no charge, and an 8 um channel, which keeps its tail 0.3 V clear of the load at ff_hot. A wide nmos load
+keeps its drains 0.25 V below the tail, and the trim pair is pmos so that it works with its gates
+anywhere from 0.3 to 0.7 V.
+
+At 2 uA the servo took about 1.2 us after power-up to charge its wells and gates, and the bus
+offset reached 12 mV during the code sequence (function bench at tt, 1.74 LSB). It now runs at 8
+uA, and until its load diode comes up a kick node pulls the pair wells, the load gates and the
+integrating capacitor up together and ties the two trim gates, so the servo starts balanced. The
+function bench gives 0.088 LSB at tt and 0.126 LSB at ss_cold on the schematic.
+
 Settling tail after a full-scale step
 -------------------------------------
 
@@ -192,7 +244,8 @@ rail vsw down by 33 mV at the step, the drain of the rail's pmos source couples 
 pmos mirror gate pref, which dipped by 1 mV, and the vbc source on the same gate raised vbc by
 1 mV. The rail now has a pmos reference of its own. The step up settles in 4.5 ns at ss_cold,
 with 0.20 LSB of error left at 5 ns (error_5ns_lsb), and the extra 250 uA of bias current costs
-about 0.45 mW.
+about 0.45 mW. With the follower in the boost amplifier and the core extracted, the signoff run of
+signoff/withstanddac.toml gives 2.5 ns up and 2.6 ns down at ss_cold and 2.9 and 3.2 ns at ss_hot.
 
 Transient convergence
 ---------------------
