@@ -187,46 +187,53 @@ load had no cascode. At ss_cold and code 255 that gate sits at 1.51 V, 0.11 V un
 the load ran in triode: the bus offset moved by 1.15 mV at every thermometer carry and every carry
 gained 0.24 LSB of DNL (finding R13 of the design review). A wider load does not help, because a
 pmos 0.1 V under the supply at -40 C keeps about 20 uS of output conductance at 30 uA even deep in
-weak inversion, which holds the stage gain near 40. A native out cascode (nfet_03v3_nvt) needs only
-0.2 to 0.33 V of gate drive, but its gate then falls to 0.63 V at ff_hot, under the output range of
-the folded cascode, so it was not taken.
+weak inversion (a DC sweep of one device), which holds the stage gain near 40. A native out cascode
+(nfet_03v3_nvt) needs only 0.2 to 0.33 V of gate drive, but in a scratch copy its gate fell to
+0.63 V at ff_hot, under the output range of the folded cascode, so it was not taken.
 
 The folded cascode now runs mid-rail, between 0.83 and 1.05 V over the corners, with cascoded top
 sources, and a pmos follower lifts its output to the gate. The follower's current source must stay
 saturated 0.1 V under the supply. At the density of the bias mirror (L = 2 um) it fell into triode
-at ss_cold and code 255, where its channel capacitance loaded the gate and the crossover fell to 96
-MHz. It is now a wide L = 0.5 um device biased near weak inversion from its own diode. The
+at ss_cold and code 255, where its channel capacitance loaded the gate and the crossover fell to
+96 MHz. It is now a wide L = 0.5 um device biased near weak inversion from its own diode. The
 compensation capacitor returns to the dump bus, so the gate follows a step of the dump bus at once
-and the loop corrects only the rest.
+and the loop corrects only the rest. The loop bench gives 61.5 to 78 degrees of phase margin, 144
+to 243 MHz of crossover and 71.5 to 83 dB of low-frequency loop gain over the four corners, and
+carry_offset_mv stays under 0.002 mV at ss_cold in the linearity bench.
 
 Offset servo of the boost amplifier
 -----------------------------------
 
 The offset budget of 0.75 mV sigma needs about 400 um2 per input device, and such a pair cannot sit
-in a loop that crosses over near 150 MHz at 40 uA: its gate capacitance, including the channel
+in a loop that crosses over near 150 MHz at 40 uA. Its gate capacitance, including the channel
 charge that it feeds forward to the drain, left 27 to 36 degrees of phase margin at ff_hot in the
-loop bench. With the follower replaced by an ideal one and the junctions removed, 400 um2 per
-device still left 42 to 57 degrees at ff_hot, against 80 degrees for 100 um2. The fast path
-therefore keeps the 100 um2 pair and a small fold mirror, with an offset of several millivolts, and
-a slow servo sets the offset. An 800 um2 pair at 4 uA a side, behind 5 kohm from each bus,
-integrates the bus difference on 1 pF and steers a 16 uA pmos pair into the fold nodes, which
-cancels a main-path offset of 5 mV to within 0.17 to 0.5 mV.
+loop bench. In a scratch copy with an ideal follower and no junctions, 400 um2 per device still
+left 42 to 57 degrees at ff_hot, against 80 degrees for 100 um2. The fast path therefore keeps the
+100 um2 pair and a small fold mirror, whose offset is several millivolts, and a slow servo sets the
+offset. An 800 um2 pair at 4 uA a side, behind 5 kohm from each bus, integrates the bus difference
+on 1 pF and steers a 16 uA pmos pair into the fold nodes.
 
 Three servo arrangements failed first. With the servo pair's body on its tail and a narrow nmos
 load, the pair ran 13 mV from triode at ff_hot and cancelled nothing. With the body on vdda the
 gates carry the bus common mode against the well, so after a full-scale step the out bus charged
-them through 20 kohm for tens of nanoseconds, through the out cascode, and settling_up at ss_cold
-grew from 8.2 to 10.5 ns. A pfet_01v8 pair, which matches twice as well, has no headroom at
-ss_cold, where its tail reached 1.61 V. The pair now has its body on its tail, so the bus common
-mode moves no charge, and an 8 um channel, which keeps its tail 0.3 V clear of the load at ff_hot. A wide nmos load
-keeps its drains 0.25 V below the tail, and the trim pair is pmos so that it works with its gates
-anywhere from 0.3 to 0.7 V.
+them through 20 kohm and the out cascode for tens of nanoseconds, and settling_up at ss_cold grew
+from 8.2 to 10.5 ns. A pfet_01v8 pair, which matches twice as well, has no headroom at ss_cold,
+where its tail reached 1.61 V. The pair now has its body on its tail, so the bus common mode moves
+no charge, and an 8 um channel that holds its tail 0.3 V above its drains at ff_hot. A wide nmos
+load keeps those drains low, and the trim pair is pmos so that it works with its gates anywhere
+from 0.3 to 0.7 V.
 
 At 2 uA the servo took about 1.2 us after power-up to charge its wells and gates, and the bus
-offset reached 12 mV during the code sequence (function bench at tt, 1.74 LSB). It now runs at 8
-uA, and until its load diode comes up a kick node pulls the pair wells, the load gates and the
+offset reached 12 mV during the code sequence (function bench at tt, 1.74 LSB). It now runs at
+8 uA, and until its load diode comes up a kick node pulls the pair wells, the load gates and the
 integrating capacitor up together and ties the two trim gates, so the servo starts balanced. The
-function bench gives 0.088 LSB at tt and 0.126 LSB at ss_cold on the schematic.
+function bench gives 0.080 LSB at tt and 0.143 LSB at ss_cold on the schematic.
+
+With ten samples at each corner the linearity bench gives a bus offset at code 128 between -0.92
+and 1.27 mV, 0.56 mV of standard deviation at every corner, and at most 0.052 mV of carry_offset_mv
+(ff_hot). DNL is 0.13 to 0.49 LSB. The worst step, 239 to 240 at ss_cold, is the ladder's own 15 to
+16 step, -0.24 to -0.28 LSB on nominal devices, which the drift of the old bus offset within each
+segment had partly hidden.
 
 Settling tail after a full-scale step
 -------------------------------------

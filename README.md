@@ -34,28 +34,31 @@ a buf_8 so that the switch drivers see sharp edges of equal delay in both direct
 
 ## Results
 
-Every figure below is from the schematics, with estimated wire loads, as printed in spec/table.md
-by `signoff run signoff/withstanddac.toml` (signoff 1.6c) on 2026-12-25 at tt, ss_cold, ss_hot and
-ff_hot, with ten mismatch samples where a row has them. The drawn core is signed off on its own
-(see Drawn core); these rows still simulate its schematic. The
-verdict of that run is SIGNOFF OPEN: dnl and glitch are missed and stay in signoff/pending with
-their best figures, and the rows of the model, the logic bench and the flow have no bench yet.
+The figures below are printed in spec/table.md by `signoff run signoff/withstanddac.toml`
+(signoff 1.6c), run by .ci/run on a clean clone on 2026-12-25, at tt, ss_cold, ss_hot and ff_hot
+with ten mismatch samples where a row has them. The drawn core (unit cells, ladder and switch
+pairs) is simulated as extracted from its layout, with capacitance only, and the other blocks
+(bias, drivers, boost amplifier, output stage and the logic's cells) as schematics with estimated
+wire loads; signoff's status column says "on the schematic" because those blocks are not drawn.
+The verdict of that run is SIGNOFF OPEN: every binding row that has a bench is met, and the rows of
+the model, the logic bench and the flow have no bench yet and stand in signoff/pending. The INL
+stretch row is missed at one ss_cold sample.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Clocked code sequence, settled error from the endpoint line, typical | at most 1 | 0.098916 | LSB | tt | 0.098916 | 0.098916 | met on the schematic |
-| Clocked code sequence, settled error from the endpoint line | at most 1 | 0.18132 | LSB | ss_cold | 0.098916 | 0.18132 | met on the schematic |
-| Full-scale current, 256 endpoint LSBs | at least 1.9, at most 2.1 | 1.9968 | mA | ff_hot | 1.9968 | 2.0022 | met on the schematic |
-| DNL over all 255 code steps, with mismatch | at most 0.5 | 0.63844 | LSB | ss_cold sample 9 | 0.0758 | 0.63844 | missed on the schematic |
-| INL against the endpoint line, with mismatch | at most 1 | 0.6872 | LSB | ss_cold sample 9 | 0.1444 | 0.6872 | met on the schematic |
-| INL against the endpoint line, with mismatch (stretch) | at most 0.5 | 0.6872 | LSB | ss_cold sample 9 | 0.1444 | 0.6872 | missed on the schematic (stretch) |
-| Full-scale current shift over 1.62 to 1.98 V | at most 0.5 | 0.42393 | LSB | ss_cold temp=-40 | 0.15304 | 0.42393 | met on the schematic |
-| Full-scale to reference current ratio drift, -40 to 85 C | at most 1 | 0.10379 | % | tt | 0.051634 | 0.10379 | met on the schematic |
-| Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 8.1968 | ns | ss_cold | 5.7574 | 8.1968 | met on the schematic |
-| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 4.0303 | ns | ss_hot | 3.5987 | 4.0303 | met on the schematic |
-| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 18.202 | pV·s | ss_cold | 12.807 | 18.202 | missed on the schematic |
-| Power at code 255 with the 50 MHz clock running, output current included | at most 9 | 7.3484 | mW | tt | 7.3484 | 7.3484 | met on the schematic |
-| Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 62.444 | deg | ff_hot | 62.444 | 82.457 | met on the schematic |
+| Clocked code sequence, settled error from the endpoint line, typical | at most 1 | 0.040112 | LSB | tt | 0.040112 | 0.040112 | met on the schematic |
+| Clocked code sequence, settled error from the endpoint line | at most 1 | 0.12426 | LSB | ss_cold | 0.040112 | 0.12426 | met on the schematic |
+| Full-scale current, 256 endpoint LSBs | at least 1.9, at most 2.1 | 2.0058 | mA | ff_hot | 1.9976 | 2.0058 | met on the schematic |
+| DNL over all 255 code steps, with mismatch | at most 0.5 | 0.40662 | LSB | ss_cold sample 9 | 0.064484 | 0.40662 | met on the schematic |
+| INL against the endpoint line, with mismatch | at most 1 | 0.53376 | LSB | ss_cold sample 10 | 0.1025 | 0.53376 | met on the schematic |
+| INL against the endpoint line, with mismatch (stretch) | at most 0.5 | 0.53376 | LSB | ss_cold sample 10 | 0.1025 | 0.53376 | missed on the schematic (stretch) |
+| Full-scale current shift over 1.62 to 1.98 V | at most 0.5 | 0.11098 | LSB | ff_hot temp=85 | 0.052066 | 0.11098 | met on the schematic |
+| Full-scale to reference current ratio drift, -40 to 85 C | at most 1 | 0.21105 | % | ff_hot | 0.041642 | 0.21105 | met on the schematic |
+| Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 2.8605 | ns | ss_hot | 2.5171 | 2.8605 | met on the schematic |
+| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 3.1523 | ns | ss_hot | 2.6155 | 3.1523 | met on the schematic |
+| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 12.189 | pV·s | ff_hot | 7.7954 | 12.189 | met on the schematic |
+| Power at code 255 with the 50 MHz clock running, output current included | at most 9 | 7.9989 | mW | tt | 7.9989 | 7.9989 | met on the schematic |
+| Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 60.167 | deg | ff_hot | 60.167 | 76.809 | met on the schematic |
 | Model worst DNL against the transistors, same mismatch draw | at most 0.15 |  | LSB |  |  |  | not measured |
 | SFDR, 1 MHz sine at 50 MS/s, from the model (stretch) | at least 55 |  | dBc |  |  |  | not measured (stretch) |
 | Self-checking RTL bench against the reference model | at most 0 |  | count |  |  |  | not measured |
@@ -63,6 +66,22 @@ their best figures, and the rows of the model, the logic bench and the flow have
 | Routing and DRC violations from the stock OpenROAD flow | at most 0 |  | count |  |  |  | not measured |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+The same run prints the figures below, which no row limits. The zero-scale current is the out
+bus's 750 uA standing sink, which flows into iout at every code.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Zero-scale current, zero_scale_ma (mA) | 0.7499 | 0.7519 | 0.7509 | 0.7482 | function |
+| Worst bus offset change across a thermometer carry, carry_offset_mv (mV) | 0.0012 | 0.0017 | 0.0031 | 0.035 | linearity |
+| Bus offset at code 128 over ten samples, standard deviation (mV) | 0.43 | 0.43 | 0.42 | 0.44 | linearity |
+| Low-frequency loop gain, worse of codes 0 and 255, loop_gain_db (dB) | 81.9 | 80.6 | 70.0 | 79.7 | loop |
+| Error 5 ns after the clock edge, worse step, error_5ns_lsb (LSB) | | 0.105 | 0.118 | | step |
+| Skew of the thermometer current after the ladder current, 127 to 128 and back, skew_up_ps and skew_down_ps (ps) | -26, -20 | +2, -1 | -13, -19 | -27, -22 | glitch |
+
+The crossings of the specification's ranges that the locked corners leave out (slow process with
+low passives, fast process hot at low supply, fast process with high passives, and skewed process
+cold) were run once outside CI by `make crossings`; doc/crossings.rst gives their figures.
 
 ## Drawn core
 
@@ -88,14 +107,18 @@ point-mirror place in the upper two, which puts the centroid of every R and 2R a
 centre. Ladder nets run on 1.6 um met3 tracks and met4 spines, because a few ohms of wire in an
 arm are a visible error in its weight. Each switch pair is mirrored about its common source.
 
-| Check, `signoff run signoff/core.toml` on 2026-12-25 | Result |
+| Check, `signoff run signoff/core.toml` by .ci/run on 2026-12-25 | Result |
 |---|---|
 | drc, KLayout deck and Magic full rules | no violation |
 | lvs | match |
-| pex | extracted, 2503 fF of wiring capacitance |
-| core_dnl at tt, ss_cold, ss_hot, ff_hot (at most 0.5 LSB) | 0.054, 0.294, 0.113, 0.108 LSB |
-| strapped_cascode fault | caught by lvs |
+| pex | extracted, capacitance only |
+| core_dnl at tt, ss_cold, ss_hot, ff_hot, nominal devices (at most 0.5 LSB) | 0.012, 0.263, 0.137, 0.041 LSB |
+| strapped_cascode fault (one unit's cascode gate on vbn in the drawing) | caught by lvs |
+| single_size_dummy fault (series dummy next to the ladder input at branch size) | caught by core_dnl |
+| swapped_driver fault (outputs of one thermometer driver swapped) | caught by core_dnl |
 | Area | 94.3 um x 362.2 um, 34143 um2 |
+
+The verdict of that run is SIGNOFF PASS.
 
 The extraction that core_dnl simulates holds capacitance only, so the ladder's wire resistance is
 kept small by construction (Design notes, Wire resistance in the drawn ladder).
@@ -137,9 +160,9 @@ which also names every part that is not built yet.
 |---|---|
 | cells/ | One hand-written SPICE subcircuit per block, the core level dac_core, the level dac_analog with every analog block, and the top level withstanddac |
 | rtl/ | dac_logic.sv and its Yosys script |
-| benches/ | ngspice decks, one per bench |
+| benches/ | ngspice decks, one per bench, and crossings.toml, the configuration of `make crossings` |
 | withstanddac/ | Extractors run as the decks' post scripts, and the script that types the gate netlist into SPICE |
 | tests/ | pytest, with written cases in tests/cases/ and deliberate test bugs in tests/faults/ |
 | layout/ | The klayout.db script that draws the core, and the script of its picture (`make layout-png`) |
 | signoff/ | The locked limits, the configurations and the pending list |
-| doc/ | Design review table, design notes and the picture of the drawn core |
+| doc/ | Design review table, design notes, the crossings' figures and the picture of the drawn core |
