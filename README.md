@@ -147,7 +147,8 @@ and the tests, which are what CI runs, with
     make test
 
 Both install the Python packages of requirements.txt first. `make test` draws the core, runs pytest on the extractors, the logic netlist typer and the
-placement of the drawn core, then `signoff run` on each configuration in signoff/. `make sim BENCH=glitch CORNER=ss_cold` runs one bench at one corner.
+placement of the drawn core, then `signoff run` on each configuration in signoff/. `make sim BENCH=glitch CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the
+benches at the crossings of doc/crossings.rst, outside CI.
 
 `signoff` is a tool that the project needs and does not contain. It judges what the project
 builds against the locked limits; its last line is the verdict, and only SIGNOFF PASS is signed
