@@ -136,8 +136,8 @@ stands in the pending list of signoff/pending.
        of the 0.5 LSB limit at 0.11 LSB/mV.
      - A slow offset servo with an 800 um2 pfet_01v8_lvt input pair integrates the bus difference
        on 1 pF and trims the fold currents, so the bus offset is set by the servo's matching and
-       not by the fast pair or the fold mirror. Its crossover sits near 1 MHz, far below the main
-       loop's, and a start-up path brings it up balanced within the reset period.
+       not by the fast pair or the fold mirror. A start-up path brings it up balanced within the
+       reset period.
      - dnl row, ten samples at four corners, on the extracted core
    * - R15
      - major
