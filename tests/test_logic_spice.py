@@ -84,3 +84,16 @@ def test_missing_endmodule_fails(cells):
     text = (CASES / "logic_small.v").read_text().replace("endmodule", "")
     with pytest.raises(logic_spice.NetlistError, match="truncated"):
         logic_spice.type_netlist(text, cells)
+
+
+def test_unused_tie_output_gets_own_node(cells):
+    text = (CASES / "logic_small.v").read_text().replace(",\n    .LO(tie_low)", "")
+    spice = logic_spice.type_netlist(text, cells)
+    assert instance(spice, "X_2_")[5:7] == ["tie_high", "_2__LO"]
+
+
+def test_missing_input_pin_fails(cells):
+    text = (CASES / "logic_small.v").read_text().replace("    .RESET_B(rst_n)\n", "").replace(
+        ".Q(t[5]),", ".Q(t[5])")
+    with pytest.raises(logic_spice.NetlistError, match="RESET_B"):
+        logic_spice.type_netlist(text, cells)
