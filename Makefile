@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/withstanddac.toml
 CORNER ?= tt
 
-.PHONY: all python logic layout layout-png test pytest signoff function sim crossings cases clean
+.PHONY: all python logic layout layout-png test pytest signoff datasheet function sim crossings cases clean
 
 all: logic layout
 
@@ -48,7 +48,15 @@ signoff: logic layout
 		signoff run $$config || exit 1; \
 	done
 
+# the datasheet and its plots, from the runs that `make signoff` leaves; CI writes them into build/
+RUNS ?= build/signoff
+DOC ?= doc
+datasheet: | build/python.stamp
+	mkdir -p $(DOC)
+	$(PYTHON) -m withstanddac.datasheet $(RUNS) $(DOC)
+
 test: pytest signoff
+	$(MAKE) datasheet DOC=build/datasheet
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

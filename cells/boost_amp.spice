@@ -41,9 +41,9 @@ XRA2 inn ga2 vssa sky130_fd_pr__res_high_po W=0.35 L=5 $ as XRA1
 XMAT atail ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=12.8 nf=2 ad=3.712 as=3.712 pd=26.76 ps=26.76 $ 8 uA
 XA1 adl ga1 atail atail sky130_fd_pr__pfet_01v8_lvt L=8 W=100 nf=10 ad=17.4 as=17.4 pd=123.5 ps=123.5 $ 800 um2 for 0.54 mV of offset sigma
 XA2 trim ga2 atail atail sky130_fd_pr__pfet_01v8_lvt L=8 W=100 nf=10 ad=17.4 as=17.4 pd=123.5 ps=123.5 $ as XA1, both in their own well tied to atail so the bus common mode moves no charge
-XAL adl adl vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ long for matching, wide so adl stays 0.2 V under atail at ff_hot
+XAL adl adl vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ long for matching, wide so adl stays 0.3 V under atail at ff_hot
 XAR trim adl vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=12 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ as XAL
-XCT trim vssa sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF sets the servo crossover near 1 MHz
+XCT trim vssa sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF integrator, the servo's dominant pole
 XMTT ttail ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=25.6 nf=4 ad=5.568 as=5.568 pd=40.14 ps=40.14 $ 16 uA trims 10 mV of main offset
 XTL foldr adl ttail ttail sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ pmos trim pair, works with its gates anywhere from 0.3 to 0.7 V; crossed so the servo adds to the main gain
 XTR foldl trim ttail ttail sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ as XTL, both in their own well tied to ttail

@@ -264,6 +264,13 @@ def test_function_error_and_full_scale():
     assert found["error_lsb"] == pytest.approx(0.4, abs=1e-3)
     assert found["full_scale_ma"] == pytest.approx(2.0, rel=1e-4)
     assert found["samples"] == 9
+    assert found["powerup_ns"] == 0
+
+
+def test_function_powerup_time():
+    found = transient.function_figures(read_table(CASES / "function_powerup.txt", transient.BENCHES["function"][0]))
+    assert found["powerup_ns"] == pytest.approx(8, abs=0.3)
+    assert found["zero_scale_ma"] == pytest.approx(0.25, rel=1e-4)
 
 
 def test_truncated_clocked_record_fails(tmp_path):

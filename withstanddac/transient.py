@@ -53,7 +53,18 @@ def function_figures(table):
     if not lsb > 0:
         raise RecordError("full scale is not above zero scale")
     errors = [abs(current - zero - code * lsb) / lsb for code, current in samples]
-    return {"error_lsb": max(errors), "full_scale_ma": 256 * lsb * 1e3, "zero_scale_ma": zero * 1e3, "samples": len(samples)}
+    return {"error_lsb": max(errors), "full_scale_ma": 256 * lsb * 1e3, "zero_scale_ma": zero * 1e3,
+            "powerup_ns": powerup_time(table, zero) * 1e9, "samples": len(samples)}
+
+
+def powerup_time(table, zero):
+    """Time from the start of the supply ramp (time 0) to the last exit of the output current from
+    zero scale +- 0.5 LSB, before the first edge that captures a code other than 0."""
+    first = next((edge for edge, _, code in periods(table) if code != 0), None)
+    if first is None:
+        raise RecordError("the sequence never leaves code 0")
+    start = max(0.0, float(table["scale"][0]))
+    return start + settling_time(table["scale"], table["iload"], start, first, zero, LSB / 2)
 
 
 def transitions(held, first, second):
@@ -96,7 +107,8 @@ def switching_time(time, current, edge, stop):
 
 
 def segment_skew(table, edge, stop):
-    """Switching time of the thermometer pair's output current less that of the ladder's out-bus current.
+    """Switching time of the thermometer current (the pin current less the out cascode's) less that of the
+    out cascode's current, which carries the ladder's share.
 
     Positive when the thermometer current switches after the ladder current, in either direction.
     """

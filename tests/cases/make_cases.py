@@ -150,6 +150,17 @@ def main():
 
     write("function_sequence.txt", clocked(codes, staircase_response, ()), "worst error 0.4 LSB at code 128, full scale 2.0 mA")
 
+    # function: the output reaches zero scale 8 ns after the supply starts
+    powerup_codes = [0, 0, 0, 255, 255, 0]
+
+    def powerup_response(time):
+        current = np.full_like(time, ZERO)
+        for index, code in enumerate(powerup_codes):
+            current[time >= edge(index) + 1e-9] = ZERO + code * LSB
+        return np.where(time >= 8e-9, current, ZERO * time / 8e-9 / 2)
+
+    write("function_powerup.txt", clocked(powerup_codes, powerup_response, ()), "zero scale reached at 8 ns")
+
     # supply and temperature
     vdd = np.array([1.62, 1.71, 1.80, 1.89, 1.98])
     write("supply_spread.txt", {"v-sweep": vdd, "iout": 2.24e-3 + np.array([0, 0.1, 0.3, 0.2, 0.15]) * LSB}, "spread 0.3 LSB")

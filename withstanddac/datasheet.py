@@ -1,0 +1,407 @@
+"""doc/datasheet.rst and its plots, from the signoff runs of both configurations and the model bench.
+
+usage: python3 -m withstanddac.datasheet RUNS DOC
+RUNS holds withstanddac/ and core/ as `signoff run` leaves them (build/signoff), DOC is the output folder.
+"""
+
+import csv
+import datetime
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+from .records import RecordError
+from . import plots
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+# parameter, row or (bench, figure), conditions, unit, source
+PARAMETERS = [
+    ("Full-scale current", "full_scale", "256 endpoint LSBs", "mA", "converter"),
+    ("Zero-scale current", ("function", "zero_scale_ma"), "code 0, the out bus's standing sink", "mA", "converter"),
+    ("DNL", "dnl", "all 255 steps, 10 mismatch samples a corner", "LSB", "converter"),
+    ("INL", "inl", "endpoint line, 10 mismatch samples a corner", "LSB", "converter"),
+    ("DNL of the drawn core", "core_dnl", "nominal devices", "LSB", "core"),
+    ("Settled error, clocked sequence", "function", "24 codes at 50 MHz from the endpoint line", "LSB", "converter"),
+    ("Full-scale shift over supply", "fs_supply", "1.62 to 1.98 V, at -40, 25 and 85 C", "LSB", "converter"),
+    ("Full-scale to reference ratio drift", "fs_tempco", "-40 to 85 C", "%", "converter"),
+    ("Settling, full-scale step up", "settling_up", "to 0.5 LSB from the clock edge", "ns", "converter"),
+    ("Settling, full-scale step down", "settling_down", "to 0.5 LSB from the clock edge", "ns", "converter"),
+    ("Midscale glitch area", "glitch", "127 to 128 and back, at the load", "pV·s", "converter"),
+    ("SFDR", "sfdr_stretch", "1 MHz full-scale sine at 50 MS/s", "dBc", "model"),
+    ("Output current noise density", ("model", "noise_pa_rthz"), "mid-scale, 1 MHz", "pA/√Hz", "estimate"),
+    ("Power", "power", "code 255, 50 MHz clock, output current included", "mW", "converter"),
+    ("Power-up time", ("function", "powerup_ns"), "supply ramp start to zero scale within 0.5 LSB", "ns", "converter"),
+    ("Boost loop phase margin", "phase_margin", "codes 0 and 255", "deg", "converter"),
+    ("Model DNL against transistors", "model_agreement", "same mismatch draw, 10 samples a corner", "LSB", "model"),
+]
+
+SOURCES = {
+    "converter": "extracted core",
+    "core": "extracted core",
+    "model": "model",
+    "estimate": ".noise estimate",
+}
+
+
+def read_values(path):
+    """{row: [(where, value)]} from signoff's values.csv."""
+    if not path.is_file():
+        raise RecordError(f"{path}: no such table")
+    rows = defaultdict(list)
+    with path.open() as file:
+        for line in csv.DictReader(file):
+            if not line.get("value"):
+                continue
+            try:
+                rows[line["row"]].append((line["where"], float(line["value"])))
+            except (KeyError, ValueError):
+                raise RecordError(f"{path}: unreadable line {line}") from None
+    return rows
+
+
+def bench_figures(folder, bench, log):
+    """{where: {figure: value}} from every run folder of a bench, read from its log."""
+    runs = {}
+    top = folder / bench
+    if not top.is_dir():
+        raise RecordError(f"{top}: no runs of bench {bench}")
+    for run in sorted(top.iterdir()):
+        path = run / log
+        if not path.is_file():
+            raise RecordError(f"{path}: no log")
+        found = {}
+        for line in path.read_text().splitlines():
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    found[match[1]] = float(match[2])
+                except ValueError:
+                    continue
+        runs[run.name.replace("_sample_", " sample ")] = found
+    if not runs:
+        raise RecordError(f"{top}: no runs")
+    return runs
+
+
+def corner_of(where):
+    return where.split()[0]
+
+
+def spread(values):
+    """(least, typical, greatest) over corners and samples; typical is the mean at tt."""
+    if not values:
+        raise RecordError("no values")
+    typical = [value for where, value in values if corner_of(where) == "tt"]
+    numbers = [value for _, value in values]
+    return min(numbers), sum(typical) / len(typical) if typical else None, max(numbers)
+
+
+def number(value):
+    if value is None:
+        return "-"
+    return f"{value:.4g}"
+
+
+def limit_text(limit):
+    parts = []
+    if "min" in limit:
+        parts.append(f"≥ {limit['min']:g}")
+    if "max" in limit:
+        parts.append(f"≤ {limit['max']:g}")
+    return ", ".join(parts) + (" (stretch)" if limit.get("stretch") else "")
+
+
+def table(header, rows):
+    """An RST list-table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append("   * - " + str(row[0]))
+        lines.extend("     - " + str(cell) for cell in row[1:])
+    return "\n".join(lines) + "\n"
+
+
+def run_name(runs):
+    report = json.loads((runs / "withstanddac" / "report.json").read_text())
+    checkout = runs.resolve().parents[1]
+    commit = subprocess.run(["git", "-C", str(checkout), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True)
+    if commit.returncode != 0:
+        raise RecordError(f"{checkout}: not a git checkout, so the run cannot be named")
+    stamp = datetime.datetime.fromtimestamp((runs / "withstanddac" / "report.json").stat().st_mtime,
+                                            datetime.timezone.utc)
+    return f"signoff {report['version']} on commit {commit.stdout.strip()}, {stamp:%Y-%m-%d}"
+
+
+def limits():
+    found = {}
+    for name in ("withstanddac", "core"):
+        data = tomllib.loads((ROOT / "signoff" / f"{name}.limits.toml").read_text())
+        found.update({row["name"]: row for row in data.get("spec", [])})
+    return found
+
+
+def layout_facts(gds):
+    """Size and pin labels of the drawn core."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    box = top.dbbox()
+    pins = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                text = shape.dtext
+                pins.setdefault(text.string, (info.layer, info.datatype, text.x - box.left, text.y - box.bottom))
+    return box.width(), box.height(), pins
+
+
+def electrical(runs, values, core, benches):
+    spec = limits()
+    name = run_name(runs)
+    rows = []
+    for parameter, key, conditions, unit, source in PARAMETERS:
+        if isinstance(key, str):
+            found = (core if source == "core" else values).get(key)
+            if not found:
+                raise RecordError(f"row {key} has no figure in the runs")
+            limit = limit_text(spec[key])
+        else:
+            bench, figure = key
+            found = [(where, figures[figure]) for where, figures in benches[bench].items() if figure in figures]
+            if not found:
+                raise RecordError(f"bench {bench} printed no {figure}")
+            limit = "-"
+        least, typical, greatest = spread(found)
+        rows.append([parameter, conditions, number(least), number(typical), number(greatest), unit, limit,
+                     SOURCES[source]])
+    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source"]
+    return name, table(header, rows)
+
+
+def dummies_table():
+    path = ROOT / "doc" / "dummies.csv"
+    if not path.is_file():
+        raise RecordError(f"{path}: no record of the ladder with and without dummies (make dummies)")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    reader = list(csv.reader(lines))
+    return table(reader[0], reader[1:])
+
+
+def write(runs, doc):
+    values = read_values(runs / "withstanddac" / "spec" / "values.csv")
+    core = read_values(runs / "core" / "spec" / "values.csv")
+    spec = runs / "withstanddac" / "spec"
+    benches = {"function": bench_figures(spec, "function", "post.log"),
+               "model": bench_figures(spec, "model", "command.log")}
+    name, characteristics = electrical(runs, values, core, benches)
+    width, height, pins = layout_facts(ROOT / "build" / "layout" / "dac_core.gds")
+    worst_dnl = max(values["dnl"], key=lambda item: item[1])[0]
+    worst_glitch = max(values["glitch"], key=lambda item: item[1])[0]
+    worst_settle = max(values["settling_down"] + values["settling_up"], key=lambda item: item[1])[0]
+    plots.transfer(spec / "linearity" / worst_dnl.replace(" sample ", "_sample_") / "linearity.txt",
+                   doc / "transfer.png", worst_dnl)
+    plots.step(spec / "step" / worst_settle / "step.txt", doc / "step.png", worst_settle)
+    plots.glitch(spec / "glitch" / worst_glitch / "glitch.txt", doc / "glitch.png", worst_glitch)
+    plots.spectrum(spec / "model" / worst_dnl.replace(" sample ", "_sample_") / "model_spectrum.txt",
+                   doc / "spectrum.png", worst_dnl)
+    pin_rows = [[pin, f"{layer}/{datatype}", f"{x:.2f}", f"{y:.2f}"] for pin, (layer, datatype, x, y) in sorted(pins.items())]
+    text = TEMPLATE.format(
+        run=name,
+        characteristics=characteristics,
+        dummies=dummies_table(),
+        width=width, height=height, area=width * height,
+        pins=table(["Net", "Layer", "x (um)", "y (um)"], pin_rows),
+        worst_dnl=worst_dnl, worst_glitch=worst_glitch, worst_settle=worst_settle,
+    )
+    (doc / "datasheet.rst").write_text(text)
+
+
+TEMPLATE = """.. generated by withstanddac/datasheet.py (make datasheet) from the signoff runs and the model bench; do not edit
+
+withstanddac datasheet
+======================
+
+withstanddac is an 8-bit segmented current-steering DAC, hard IP for SKY130, that sets the modulation
+current of a VCSEL driver. It sinks up to 2.0 mA full scale (7.8125 uA per LSB) from a load to the
+supply. Seven thermometer-coded 250 uA units carry the three MSBs, and an eighth unit feeds an inverted
+R-2R ladder that divides it into the five LSBs. Every series arm of the ladder carries an always-on
+dummy switch of half the branch on-resistance and the terminating arm a full-size one, so the ladder
+weights hold as supply and temperature move the switch resistance. A boost amplifier holds the out bus
+on the dump bus, and the code is retimed on the rising edge of a 50 MHz update clock.
+
+::
+
+    D[7:0] --+-----------+ T[6:0] +-----------------+           +------------------+
+    CLK -----| dac_logic |------->| thermo_driver x7|---------->| thermo_switch x7 |--> IOUT (load)
+    RST_N ---| decoder,  | B[4:0] +-----------------+           +------------------+--> dummy load
+             | register  |------->| ladder_driver x5|--+                 ^ 7 x 250 uA
+             +-----------+        +-----------------+  |        +------------------+
+    IREF --> bias_gen --> unit and cascode gates ------+------->| unit_cell x8     |
+                     \\--> boost bias, dump gate, vsw   v        +------------------+
+                                             +--------------------+   | unit 8
+                                             | ladder_switch x5   |<--r2r_ladder (dummy switches)
+                                             +--------------------+
+                                               | out bus     | dump bus
+                       boost_amp --gate--> out cascode    dump cascode (fixed gate)
+                                               |                  |
+                                             IOUT            dummy load
+
+Electrical characteristics
+--------------------------
+
+Figures are from {run}, at the corners tt, ss_cold, ss_hot and ff_hot (see Conditions). Min and Max are
+taken over every corner and mismatch sample that the row runs, and Typ is the mean at tt. Resolution is
+8 bits, monotonic at every corner and sample run. The Source column says where a figure comes from.
+"extracted core" means a transistor-level run of the whole converter in ngspice with the drawn core
+(unit cells, ladder and switch pairs) extracted from its layout with capacitance only, and the bias,
+drivers, boost amplifier, output stage and logic cells as schematics with estimated wire loads. "model"
+is the behavioural model of withstanddac/model.py with parameters measured in the same run, and the
+noise density is an estimate from an ngspice .noise run at mid-scale, because ngspice has no periodic
+noise analysis and its devices are silent in transient.
+
+{characteristics}
+Zero scale is the 750 uA standing sink of the out bus, 37.5 % of full scale, which the VCSEL driver must
+count in its modulation range. The power-up time runs from the start of a 100 ns supply ramp, with the
+reference rising alongside and reset held low, until the output has settled to its zero-scale current.
+
+.. figure:: transfer.png
+
+   Output current, DNL and INL against code at {worst_dnl}, the sample with the largest DNL.
+
+.. figure:: step.png
+
+   Full-scale steps at {worst_settle}, the corner with the slowest settling.
+
+.. figure:: glitch.png
+
+   Midscale transitions 127 to 128 and back at {worst_glitch}, the corner with the largest glitch.
+
+.. figure:: spectrum.png
+
+   Spectrum of the model's output for a 1 MHz full-scale sine at 50 MS/s, with the parameters of {worst_dnl}.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdda, vssa
+     - supply
+     - Analog supply, 1.62 to 1.98 V, and ground
+   * - vddd, vssd
+     - supply
+     - Logic supply at the same voltage, and ground
+   * - iref
+     - input
+     - Reference current, 50 uA into the pin
+   * - clk
+     - input
+     - Update clock, 50 MHz, rising edge
+   * - rst_n
+     - input
+     - Reset, low active, asserted asynchronously, forces code 0
+   * - d[7:0]
+     - input
+     - Straight binary code
+   * - iout
+     - output
+     - Output current sink, from a load to the supply
+
+Timing
+------
+
+The code on d[7:0] is decoded and captured on the rising edge of clk, and every switch moves on that
+edge, so the output follows the code one clock edge later. d must be stable around the rising edge as
+the logic's flow constrains it (flow/). rst_n low forces code 0 at once, without a clock. Its release is
+taken up by a two-register synchroniser, so the output registers leave reset on the second rising
+edge after rst_n rises and the first code is captured on the edge after that. Hold rst_n low through
+the supply ramp.
+
+Ladder dummy switches
+---------------------
+
+Each series arm carries an always-on dummy switch sized for the potential of its own node, and the
+terminating 2R arm a full-size always-on switch, so each arm is R + Ron/2 or 2R + Ron and the ladder
+stays R'-2R' as the on-resistance moves. The table below is the ladder-carry DNL of the converter with
+the dummies and with them shorted out (the arms' resistors unchanged), from `make dummies`, which runs
+outside CI.
+
+{dummies}
+Layout
+------
+
+Only the core (eight unit cells, the ladder and the twelve switch pairs) is drawn, by layout/dac_core.py
+with KLayout in common-centroid placement. Its bounding box is {width:.1f} x {height:.1f} um
+({area:.0f} um²). The bias generator, drivers, boost amplifier, output stage and logic are not drawn.
+Net labels of the core, from its lower left corner:
+
+{pins}
+.. figure:: layout.png
+
+   The drawn core, from build/layout/dac_core.gds.
+
+Conditions
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 25
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ss_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+
+The load is 200 ohm to vdda in parallel with 0.5 pF. The reference is a 50 uA current source with
+10 Mohm in parallel. Codes and the clock enter through sky130_fd_sc_hd buffers from sources with
+100 ps edges. Mismatch runs use fixed seeds, ten samples a corner. The static figures (DNL, INL,
+supply and temperature) hold the driver inputs static and take every code as an operating point, the
+dynamic ones run the clocked logic as the kit's transistor-level cells.
+"""
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        sys.exit("usage: python3 -m withstanddac.datasheet RUNS DOC")
+    try:
+        write(Path(argv[0]), Path(argv[1]))
+    except (RecordError, OSError, KeyError) as error:
+        sys.exit(f"datasheet: {error}")
+
+
+if __name__ == "__main__":
+    main()
