@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/withstanddac.toml
 CORNER ?= tt
 
-.PHONY: all python logic layout layout-png test pytest signoff function sim crossings cases clean
+.PHONY: all python logic logic-bench layout layout-png test pytest signoff function sim crossings cases clean
 
 all: logic layout
 
@@ -22,6 +22,10 @@ build/logic/dac_logic.v: rtl/dac_logic.sv rtl/dac_logic.ys
 
 build/logic/dac_logic.spice: build/logic/dac_logic.v withstanddac/logic_spice.py | build/python.stamp
 	$(PYTHON) -m withstanddac.logic_spice $< $@
+
+# the logic testbenches in Icarus, on the RTL and on the synthesised netlist
+logic-bench: build/logic/dac_logic.v
+	$(PYTHON) -m withstanddac.logic_bench --out build/logic-bench
 
 # the drawn core, always redrawn, since its sizes come from the subcircuits in cells/
 layout: | build/python.stamp

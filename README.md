@@ -137,7 +137,7 @@ kept small by construction (Design notes, Wire resistance in the drawn ladder).
 
 ## Running it
 
-On a fresh machine with ngspice, Yosys with read_slang, Magic, Netgen, KLayout, the SKY130 kit
+On a fresh machine with ngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit
 under PDK_ROOT and the `signoff` command, the whole converter at the typical corner runs with
 
     make function
@@ -146,9 +146,32 @@ and the tests, which are what CI runs, with
 
     make test
 
-Both install the Python packages of requirements.txt first. `make test` draws the core, runs pytest on the extractors, the logic netlist typer and the
+Both install the Python packages of requirements.txt first. `make test` draws the core, runs pytest on the extractors, the logic netlist typer, the logic bench and the
 placement of the drawn core, then `signoff run` on each configuration in signoff/. `make sim BENCH=glitch CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the
 benches at the crossings of doc/crossings.rst, outside CI.
+
+The logic has its own testbenches in tests/logic/, run in Icarus by the logic bench (`make
+logic-bench`, or `signoff sim signoff/withstanddac.toml logic` after `make logic`). The
+self-checking bench, dac_logic_tb, compares the outputs with a cycle-level reference model of the
+decoder, the reset synchroniser and the register after every rising edge and after every
+asynchronous reset assertion. It presents every code in order, every code again in a random order
+with a fixed seed, and then a random stream with reset asserted and released between edges, and it
+fails if any code was never captured in either of the first two passes. The reset test,
+dac_logic_reset_tb, starts with every register unknown, asserts reset, releases it with a known
+code and counts the output bits that are unknown over eleven samples. Both run on the RTL and on
+the netlist from `make logic` with the kit's functional cell models (no timing), and the bench
+prints:
+
+| Figure | Meaning |
+|---|---|
+| failures | Mismatches and uncaptured codes of dac_logic_tb on the RTL |
+| unknown_outputs | Unknown or floating output bits of dac_logic_reset_tb on the RTL |
+| netlist_failures | The same as failures, on the netlist |
+| netlist_unknown_outputs | The same as unknown_outputs, on the netlist |
+| checks | Comparisons made by dac_logic_tb |
+
+A missing tool, netlist or kit model, a compile error, a simulation that ends without its last
+line, or a line that cannot be read stops the bench with an error and no figures.
 
 `signoff` is a tool that the project needs and does not contain. It judges what the project
 builds against the locked limits; its last line is the verdict, and only SIGNOFF PASS is signed
@@ -162,8 +185,8 @@ which also names every part that is not built yet.
 | cells/ | One hand-written SPICE subcircuit per block, the core level dac_core, the level dac_analog with every analog block, and the top level withstanddac |
 | rtl/ | dac_logic.sv and its Yosys script |
 | benches/ | ngspice decks, one per bench, and crossings.toml, the configuration of `make crossings` |
-| withstanddac/ | Extractors run as the decks' post scripts, and the script that types the gate netlist into SPICE |
-| tests/ | pytest, with written cases in tests/cases/ and deliberate test bugs in tests/faults/ |
+| withstanddac/ | Extractors run as the decks' post scripts, the script that types the gate netlist into SPICE, and the logic bench |
+| tests/ | pytest, with written cases in tests/cases/, deliberate test bugs in tests/faults/ and the logic testbenches in tests/logic/ |
 | layout/ | The klayout.db script that draws the core, and the script of its picture (`make layout-png`) |
 | signoff/ | The locked limits, the configurations and the pending list |
 | doc/ | Design review table, design notes, the crossings' figures and the picture of the drawn core |
