@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/withstanddac.toml
 CORNER ?= tt
 
-.PHONY: all python logic layout layout-png test pytest signoff function sim crossings cases clean
+.PHONY: all python logic layout layout-png flow test pytest signoff function sim crossings cases clean
 
 all: logic layout
 
@@ -30,6 +30,11 @@ layout: | build/python.stamp
 # the committed picture of the core
 layout-png: layout
 	klayout -zz -r layout/picture.py -rd gds=build/layout/dac_core.gds -rd png=doc/layout.png
+
+# the logic through the stock OpenROAD flow at its slow and fast corners, into build/flow
+flow: | build/python.stamp
+	flow/run.sh
+	$(PYTHON) -m withstanddac.flow build/flow
 
 # the main job: the whole converter, clocked, at the typical corner
 function: logic

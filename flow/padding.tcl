@@ -1,0 +1,2 @@
+# the tie cell's npc layer breaks npc.2 beside some cells, so it keeps one site clear on each side
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

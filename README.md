@@ -123,6 +123,49 @@ The verdict of that run is SIGNOFF PASS.
 The extraction that core_dnl simulates holds capacitance only, so the ladder's wire resistance is
 kept small by construction (Design notes, Wire resistance in the drawn ladder).
 
+## Logic place and route
+
+dac_logic is placed and routed by the stock OpenROAD flow (OpenROAD-flow-scripts, platform
+sky130hd) with `make flow`, which runs flow/run.sh into an emptied build/flow. flow/config.mk
+synthesises rtl/dac_logic.sv with Yosys's read_slang and places it in a 49 um square core on a
+60 um square die. The flow times the slow (ss_100C_1v60) and fast (ff_n40C_1v95) hd Liberty in one
+session. Timing is repaired once the clock tree is built, after the constraints are read again so
+that the port delays count from the clock's mean arrival at the registers, and hold is repaired
+with 0.1 ns of margin.
+
+The flow places a buf_8 at every output and keeps it from resizing and removal, in place of the
+buffers that rtl/dac_logic.ys adds for the benches. The final stage fails unless each of the
+twelve outputs is driven by one buf_8. The tie cell is padded by one site on each side before
+every legalisation, because its npc layer breaks npc.2 beside some cells.
+
+| Constraint (flow/dac_logic.sdc) | Value | Reason |
+|---|---|---|
+| clk | 20 ns | Update clock |
+| Derate | 0.95 early, 1.05 late, on cells and nets | On-chip variation |
+| d[7:0] input delay | 10 ns max, 0 min | Launched by the chip's own registers on the same edge |
+| t, b output delay | 17 ns max, 0 min | The outputs reach the switch drivers within 3 ns of the edge |
+| t, b load | 10 fF | One switch driver input and its wire |
+| Drivers | buf_4 on clk, buf_2 on rst_n and d | As in the converter's benches |
+| rst_n | 20 ns max delay, no hold check | Asynchronous, into the synchroniser's own reset pins only |
+
+The release of reset_sync[1] into the twelve output registers is timed as recovery and removal.
+The bench `flow` runs the script and prints the detailed router's DRC and antenna violations from
+the flow's metrics, and the worst setup and hold slack over both corners from a report that the
+final stage writes (build/flow/reports/sky130hd/dac_logic/base/6_corner_slack.rpt).
+`signoff sim signoff/withstanddac.toml flow --corner tt` gave the figures below in 56 s of wall
+time on two cores.
+
+| Figure | slow | fast | Worst path |
+|---|---|---|---|
+| Setup slack | 1.93 ns | 2.66 ns | Register to output t[2] |
+| Hold slack | 0.170 ns | 0.107 ns | Removal of the reset release at t[3] |
+| Routing and DRC violations | 0 | | |
+
+The routed netlist holds 45 cells: 14 dfrtp_1, 12 buf_8 outputs, 9 input buffers
+(clkdlybuf4s15_1, the flow's own choice), 3 clkbuf_8 of the clock tree, 6 gates and a conb_1, with
+30 tap cells and fill. The flow's GDS has not been through the Magic and KLayout decks of
+sign-off, and it has no LVS.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -165,5 +208,6 @@ which also names every part that is not built yet.
 | withstanddac/ | Extractors run as the decks' post scripts, and the script that types the gate netlist into SPICE |
 | tests/ | pytest, with written cases in tests/cases/ and deliberate test bugs in tests/faults/ |
 | layout/ | The klayout.db script that draws the core, and the script of its picture (`make layout-png`) |
+| flow/ | The logic's OpenROAD flow configuration, constraints, hooks and run script (`make flow`) |
 | signoff/ | The locked limits, the configurations and the pending list |
 | doc/ | Design review table, design notes, the crossings' figures and the picture of the drawn core |
