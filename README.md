@@ -152,8 +152,8 @@ The release of reset_sync[1] into the twelve output registers is timed as recove
 The bench `flow` runs the script and prints the detailed router's DRC and antenna violations from
 the flow's metrics, and the worst setup and hold slack over both corners from a report that the
 final stage writes (build/flow/reports/sky130hd/dac_logic/base/6_corner_slack.rpt).
-`signoff sim signoff/withstanddac.toml flow --corner tt` gave the figures below in 56 s of wall
-time on two cores.
+`signoff sim signoff/withstanddac.toml flow --corner tt` gave the figures below in about one
+minute of wall time on two cores.
 
 | Figure | slow | fast | Worst path |
 |---|---|---|---|
@@ -165,6 +165,13 @@ The routed netlist holds 45 cells: 14 dfrtp_1, 12 buf_8 outputs, 9 input buffers
 (clkdlybuf4s15_1, the flow's own choice), 3 clkbuf_8 of the clock tree, 6 gates and a conb_1, with
 30 tap cells and fill. The flow's GDS has not been through the Magic and KLayout decks of
 sign-off, and it has no LVS.
+
+The flow places no decap cells, and its final Verilog (6_final.v) leaves out the tap and fill
+cells and the supply pins, so withstanddac/logic_spice.py types it into SPICE unchanged. In a copy of the project with that
+netlist in place of build/logic/dac_logic.spice, without wire parasitics, `signoff sim` gave 9.63
+pV·s of glitch at tt (skews -26 and -20 ps) against 9.67 pV·s for the synthesised netlist, and the
+function bench gave 0.040 LSB and 2.003 mA of full scale at tt. The benches still simulate the
+synthesised netlist.
 
 ## Ports
 
