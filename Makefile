@@ -17,8 +17,11 @@ build/python.stamp: requirements.txt
 
 logic: build/logic/dac_logic.spice
 
-build/logic/dac_logic.v: rtl/dac_logic.sv rtl/dac_logic.ys
-	TMPDIR=/tmp yosys -q -s rtl/dac_logic.ys
+# the whole-circuit benches run the routed netlist of the stock flow
+build/logic/dac_logic.v: rtl/dac_logic.sv $(wildcard flow/*)
+	flow/run.sh
+	mkdir -p build/logic
+	cp build/flow/results/sky130hd/dac_logic/base/6_final.v $@
 
 build/logic/dac_logic.spice: build/logic/dac_logic.v withstanddac/logic_spice.py | build/python.stamp
 	$(PYTHON) -m withstanddac.logic_spice $< $@

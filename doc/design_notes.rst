@@ -83,8 +83,8 @@ to 90 % at ss_cold and fell in 0.4 ns. Whichever segment's register output rose 
 dfrtp_4 in its place gave sharp edges but reversed the fault, because its internal node rises
 through a 0.42 um hvt pfet into three output stages: its falling delay was 25 to 160 ps longer than
 its rising one over the corners, and the 128 to 127 glitch at ss_cold was 10.8 pV·s with the
-thermometer current 200 ps late. Every register output now drives a buf_8, which rtl/dac_logic.ys
-places with iopadmap. In a deck of the kit cells alone (a dfrtp_1 and buf_8 into one driver input
+thermometer current 200 ps late. Every register output now drives a buf_8, which the place-and-route
+flow puts at each output and keeps from resizing (flow/output_buffers.tcl). In a deck of the kit cells alone (a dfrtp_1 and buf_8 into one driver input
 and 20 fF), the rising delay was 1 to 28 ps shorter than the falling one at the four corners and at
 sf and fs at both temperature ends, with edges of 40 to 113 ps. A dfrtp_2 alone was as well matched
 but rose in 376 ps at ss_cold, which leaves the timing to the wire load.

@@ -83,7 +83,9 @@ stands in the pending list of signoff/pending.
      - The layout fault is a cascode gate strapped to the source-gate net, caught by lvs; the
        placement itself is held by a geometry test of the drawn core; the dummy fault sits next to the
        ladder input; a swapped thermometer driver and an off-by-one decoder threshold.
-     - not built yet: the four faults and the drawn core stand in the pending list
+     - signoff's faults check: strapped_cascode fails lvs, single_size_dummy and swapped_driver fail
+       core_dnl (signoff/core.toml), decoder_off_by_one fails logic_bench (signoff/withstanddac.toml);
+       the geometry test of the drawn core (tests/test_layout.py)
    * - R9
      - minor
      - Bench definitions: the linearity bench left out bias_gen and boost_amp, the glitch integral
@@ -114,7 +116,7 @@ stands in the pending list of signoff/pending.
      - Glitch at ss_cold, 18.2 pV·s (127 to 128) and 16.2 (128 to 127). The register outputs rose in
        about 1 ns and fell in 0.4 ns, so in either direction the segment whose register output rose
        switched 0.25 to 0.3 ns after the other had left, and the load lost about 200 uA for 0.35 ns.
-     - Every register output drives a buf_8, placed by rtl/dac_logic.ys, so both edges are sharp and
+     - Every register output drives a buf_8, placed by the logic's place-and-route flow, so both edges are sharp and
        of equal delay; the ladder driver crosses high so one switch of each pair always conducts, and
        the thermometer driver's turn-off paths were widened. The glitch bench prints the skew between
        the thermometer and ladder currents at the load in each direction (skew_up_ps, skew_down_ps).
@@ -158,3 +160,14 @@ stands in the pending list of signoff/pending.
      - On a fresh machine `make function` failed before numpy was installed by hand.
      - The make targets install the packages in requirements.txt before they use them.
      - .ci/run with an empty HOME
+   * - R18
+     - minor
+     - Reset release. With rst_n wired straight to the twelve output registers, its release is an
+       untimed path. Released near a rising clock edge, some registers leave reset on that edge and
+       others one edge later, so the first code after reset can appear for one period with a
+       thermometer line on and its ladder bits still at zero.
+     - rst_n is asserted asynchronously and released through a two-register synchroniser, whose
+       output resets the output registers, so the release is a timed recovery and removal path. The
+       outputs leave reset on the second rising edge after rst_n rises.
+     - logic bench (reset asserted and released between edges, a pulse shorter than a period),
+       logic_reset, and the flow bench, whose setup and hold slack include recovery and removal

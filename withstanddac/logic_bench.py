@@ -1,4 +1,4 @@
-"""Icarus runs of the logic testbenches, on the RTL and on the synthesised netlist."""
+"""Icarus runs of the logic testbenches, on the RTL and on the routed netlist."""
 
 import argparse
 import os
@@ -116,7 +116,7 @@ def figures(folder, rtl, netlist):
     sources = [BENCHES / "dac_logic_reset_tb.sv", rtl]
     found["unknown_outputs"] = read_reset(simulate("dac_logic_reset_tb", sources, folder, "rtl_reset"))
 
-    # synthesised netlist, functional models without timing
+    # routed netlist, functional models without timing
     if not netlist.is_file():
         raise BenchError(f"no netlist at {netlist}; make logic builds it")
     cells = [BENCHES / "dac_logic_gates.sv", netlist, *kit_models()]

@@ -11,8 +11,8 @@ one, so the ladder stays R'-2R' as supply and temperature move the switch resist
 folded-cascode boost amplifier with a pmos follower output holds the out bus on the dump bus, and a
 slow offset servo with a large input pair trims its fold currents, so the bus offset is set by the
 servo's matching. A 750 uA standing sink on each bus keeps both bus cascodes conducting at every
-code. The thermometer decoder and the 12-bit retiming register are SystemVerilog, synthesised onto
-sky130_fd_sc_hd and simulated as the kit's transistor-level cells, and each register output drives
+code. The thermometer decoder and the 12-bit retiming register are SystemVerilog, placed and routed
+on sky130_fd_sc_hd by the stock OpenROAD flow and simulated as the kit's transistor-level cells, and each register output drives
 a buf_8 so that the switch drivers see sharp edges of equal delay in both directions.
 
 ```
@@ -133,8 +133,9 @@ session. Timing is repaired once the clock tree is built, after the constraints 
 that the port delays count from the clock's mean arrival at the registers, and hold is repaired
 with 0.1 ns of margin.
 
-The flow places a buf_8 at every output and keeps it from resizing and removal, in place of the
-buffers that rtl/dac_logic.ys adds for the benches. The final stage fails unless each of the
+The flow places a buf_8 at every output and keeps it from resizing and removal. The routed
+netlist (6_final.v) is what `make logic` types into SPICE for the whole-circuit benches, clock tree
+and input buffers included, without wire parasitics. The final stage fails unless each of the
 twelve outputs is driven by one buf_8. The tie cell is padded by one site on each side before
 every legalisation, because its npc layer breaks npc.2 beside some cells.
 
@@ -167,11 +168,10 @@ The routed netlist holds 45 cells: 14 dfrtp_1, 12 buf_8 outputs, 9 input buffers
 sign-off, and it has no LVS.
 
 The flow places no decap cells, and its final Verilog (6_final.v) leaves out the tap and fill
-cells and the supply pins, so withstanddac/logic_spice.py types it into SPICE unchanged. In a copy of the project with that
-netlist in place of build/logic/dac_logic.spice, without wire parasitics, `signoff sim` gave 9.63
-pV·s of glitch at tt (skews -26 and -20 ps) against 9.67 pV·s for the synthesised netlist, and the
-function bench gave 0.040 LSB and 2.003 mA of full scale at tt. The benches still simulate the
-synthesised netlist.
+cells and the supply pins, so withstanddac/logic_spice.py types it into SPICE unchanged, and the
+whole-circuit benches simulate it without wire parasitics. Before the switch, a copy of the project
+with the routed netlist gave 9.63 pV·s of glitch at tt (skews -26 and -20 ps) against 9.67 pV·s for
+the netlist of the project's own Yosys script, which is no longer used.
 
 ## Ports
 
@@ -233,7 +233,7 @@ which also names every part that is not built yet.
 | Folder | Contents |
 |---|---|
 | cells/ | One hand-written SPICE subcircuit per block, the core level dac_core, the level dac_analog with every analog block, and the top level withstanddac |
-| rtl/ | dac_logic.sv and its Yosys script |
+| rtl/ | dac_logic.sv |
 | benches/ | ngspice decks, one per bench, and crossings.toml, the configuration of `make crossings` |
 | withstanddac/ | Extractors run as the decks' post scripts, the script that types the gate netlist into SPICE, and the logic bench |
 | tests/ | pytest, with written cases in tests/cases/, deliberate test bugs in tests/faults/ and the logic testbenches in tests/logic/ |
