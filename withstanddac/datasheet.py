@@ -214,7 +214,12 @@ def write(runs, doc):
     plots.spectrum(spec / "model" / worst_dnl.replace(" sample ", "_sample_") / "model_spectrum.txt",
                    doc / "spectrum.png", worst_dnl)
     pin_rows = [[pin, f"{layer}/{datatype}", f"{x:.2f}", f"{y:.2f}"] for pin, (layer, datatype, x, y) in sorted(pins.items())]
+    largest = max(value for _, value in values["dnl"])
+    monotonic = (f"Every step of every corner and sample run is within {largest:.2f} LSB of 1 LSB, so the converter is "
+                 "monotonic there." if largest < 1 else
+                 f"A step of {largest:.2f} LSB from 1 LSB was seen, so monotonicity is not shown.")
     text = TEMPLATE.format(
+        monotonic=monotonic,
         run=name,
         characteristics=characteristics,
         dummies=dummies_table(),
@@ -260,7 +265,7 @@ Electrical characteristics
 
 Figures are from {run}, at the corners tt, ss_cold, ss_hot and ff_hot (see Conditions). Min and Max are
 taken over every corner and mismatch sample that the row runs, and Typ is the mean at tt. Resolution is
-8 bits, monotonic at every corner and sample run. The Source column says where a figure comes from.
+8 bits. {monotonic} The Source column says where a figure comes from.
 "extracted core" means a transistor-level run of the whole converter in ngspice with the drawn core
 (unit cells, ladder and switch pairs) extracted from its layout with capacitance only, and the bias,
 drivers, boost amplifier, output stage and logic cells as schematics with estimated wire loads. "model"
@@ -287,7 +292,7 @@ reference rising alongside and reset held low, until the output has settled to i
 
 .. figure:: spectrum.png
 
-   Spectrum of the model's output for a 1 MHz full-scale sine at 50 MS/s, with the parameters of {worst_dnl}.
+   Harmonics of the model's output for a 1 MHz full-scale sine at 50 MS/s, with the parameters of {worst_dnl}.
 
 Ports
 -----
@@ -324,8 +329,10 @@ Timing
 ------
 
 The code on d[7:0] is decoded and captured on the rising edge of clk, and every switch moves on that
-edge, so the output follows the code one clock edge later. d must be stable around the rising edge as
-the logic's flow constrains it (flow/). rst_n low forces code 0 at once, without a clock. Its release is
+edge. The logic is placed and routed to accept a code that changes from the rising edge of clk and
+has settled 10 ns after it (half the period), and to deliver its outputs to the switch drivers within
+3 ns of the edge, at the slow and fast corners with a 5 % derate (flow/dac_logic.sdc). rst_n low forces
+code 0 at once, without a clock. Its release is
 taken up by a two-register synchroniser, so the output registers leave reset on the second rising
 edge after rst_n rises and the first code is captured on the edge after that. Hold rst_n low through
 the supply ramp.

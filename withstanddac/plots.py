@@ -81,14 +81,14 @@ def glitch(record, path, where):
 
 
 def spectrum(record, path, where):
-    table = read_table(record, ["scale", "dbc"])
-    if table["scale"].size < 8:
-        raise RecordError(f"{record}: too few bins for a spectrum")
+    table = read_table(record, ["harmonic", "frequency_mhz", "level_dbc"])
+    if table["harmonic"].size < 2:
+        raise RecordError(f"{record}: fewer than two harmonics")
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot(table["scale"] / 1e6, table["dbc"], lw=0.8)
+    axis.stem(table["frequency_mhz"], np.maximum(table["level_dbc"], -140), bottom=-140, basefmt=" ")
     axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("dBc")
-    axis.set_ylim(-110, 5)
+    axis.set_ylabel("level (dBc)")
+    axis.set_ylim(-140, 5)
     axis.set_title(f"model, 1 MHz full-scale sine at 50 MS/s, {where}")
     axis.grid(alpha=0.3)
     save(figure, path)
