@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/withstanddac.toml
 CORNER ?= tt
 
-.PHONY: all python logic layout layout-png test pytest signoff function sim crossings cases clean
+.PHONY: all python logic layout layout-png test pytest signoff function sim crossings dummies cases clean
 
 all: logic layout
 
@@ -64,3 +64,12 @@ crossings: logic
 		--out build/crossings/benches
 	signoff sim benches/crossings.toml function --corner ss_cold_low_rc \
 		--out build/crossings/function
+
+# the ladder with and without its dummy switches over supply and temperature at tt, schematic blocks,
+# outside CI; doc/dummies.csv records what it printed
+DUMMY_CONDITIONS := --corner tt --schematic --at vdd=1.62,1.8,1.98 --at temp=-40,25,85
+dummies: | build/python.stamp
+	$(PYTHON) -m withstanddac.dummies core cells build/dummies/shorted
+	signoff sim benches/dummies.toml dummies $(DUMMY_CONDITIONS) --out build/dummies/with_dummies
+	signoff sim benches/dummies.toml dummies $(DUMMY_CONDITIONS) -D core=build/dummies/shorted --out build/dummies/dummies_shorted
+	$(PYTHON) -m withstanddac.dummies record doc/dummies.csv build/dummies/with_dummies build/dummies/dummies_shorted

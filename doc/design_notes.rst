@@ -277,3 +277,39 @@ then gives 20 to 24 ohm on each arm net, most of it in the contacts of the resis
 switch strips, which every arm has alike; the arms differ by about 3 ohm. The unit sources return
 their current through a met3 sheet over the array for the same reason.
 
+
+On-resistances of the model at one bus potential
+-------------------------------------------------
+
+The first model took each switch's on-resistance from the operating point where that switch
+conducts (the dump switches at code 0, the out switches at code 31) and every other parameter at
+code 0. The dump bus is not still across those points. It rises by 18 mV from code 0 to code 31,
+because the dump cascode's current falls by 242 uA under its fixed gate, and by 20 mV more from
+code 31 to code 255, because the thermometer units leave the dummy load and the cascode's drain
+rises. The out switches were therefore read about 3 % higher than the dummies beside them, and
+at code 31 the model split the ladder as no operating point does. The out bus's standing sink also
+follows its bus, by about 3.1 uS. Run directly with seed 3 at tt, the bench's decks gave a model
+0.52 uA low at code 16 and 0.028 LSB apart from the transistors at the 15 to 16 step.
+
+Every on-resistance now follows the dump bus potential, fitted over the operating points where its
+device conducts (codes 0, 31, 224 and 255), and the bus potential itself is a line in the ladder's
+and the thermometer's current. The standing sink and unit 8 follow the bus in the same way. The
+same decks then gave 0.001 LSB at that step. At ss_cold, where the switches have about 0.4 V of
+gate overdrive and 360 ohm, a resistance taken as linear in the bus was still 1 to 3 ohm off at
+codes 16 and 240 (operating points added to the blocks deck for the purpose, sample 2), and the
+model bench's largest step difference was 0.0082 LSB. The fit is now of the conductance, which a
+triode channel has linear in its gate drive. The model bench then gives at most 0.0024 LSB at any
+step at ss_cold (two samples) and 0.0012 LSB at tt (ten samples).
+
+Single-size dummy in the model
+------------------------------
+
+The planted fault tests/faults/single_size_dummy.patch draws the series dummy next to the ladder
+input at branch size. It was applied with `git apply` to a copy of this tree, the core was drawn
+again there with `make layout`, and `signoff sim signoff/withstanddac.toml model --corner tt
+--samples 0` was run on it (nominal devices, core extracted, the other blocks as schematics). The
+model read that dummy as 193.0 ohm against 104 to 105 ohm for the other three (103.0 ohm without
+the fault), and gave a worst DNL of 1.680 LSB against 1.679 LSB from the transistors. The same
+command on the tree without the fault gives 0.0122 LSB from the model and 0.0124 LSB from the
+transistors, so the fault moves the model's DNL by 1.67 LSB and the model follows the transistors
+within 0.001 LSB either way.

@@ -1,5 +1,6 @@
 """Writes the synthetic bench records that tests/test_extractors.py reads: python3 tests/cases/make_cases.py."""
 
+import json
 from pathlib import Path
 
 import numpy as np
@@ -79,7 +80,72 @@ def segment_currents(time, up, down):
     return {"ithermo": thermo, "iladder": ladder}
 
 
+def model_record():
+    """An exact converter: 250 uA units, and a ladder of 600 ohm arms, 300 ohm series resistors and 200 ohm switches
+    whose 100 ohm dummies and full-size terminator switch make it an exact R'-2R' ladder."""
+    return {
+        "format": "withstanddac model parameters",
+        "about": {"source": "tests/cases/make_cases.py"},
+        "units": {"current_a": [250e-6] * 7, "conductance_s": [0.0] * 7, "leakage_a": [0.0] * 7, "reference_v": 1.25},
+        "ladder": {"unit_a": 250e-6, "unit_conductance_s": 0.0, "reference_v": 0.45, "arm_ohm": [600.0] * 5,
+                   "series_ohm": [300.0] * 4, "terminator_ohm": 600.0, "out_switch_ohm": [200.0] * 5, "out_switch_ohm_per_v": [0.0] * 5,
+                   "dump_switch_ohm": [200.0] * 5, "dump_switch_ohm_per_v": [0.0] * 5, "dummy_ohm": [100.0] * 4,
+                   "dummy_ohm_per_v": [0.0] * 4, "terminator_switch_ohm": 200.0, "terminator_switch_ohm_per_v": 0.0},
+        "buses": {"dump_v": 0.6, "dump_v_per_ladder_a": 0.0, "dump_v_per_thermometer_a": 0.0, "offset_v": 0.0,
+                  "offset_v_per_ladder_a": 0.0, "offset_v_per_output_v": 0.0, "amplifier_gain": 1e6},
+        "output": {"standing_a": 750e-6, "standing_bus_conductance_s": 0.0, "standing_conductance_s": 0.0, "reference_v": 1.65,
+                   "supply_v": 1.8, "load_ohm": 200.0},
+        "timing": {"thermometer_delay_s": [0.0, 0.0], "ladder_delay_s": [0.0, 0.0], "loop_area_s": [0.0, 0.0], "loop_tau_s": 0.0,
+                   "load_tau_s": 0.0},
+        "noise": {"frequency_hz": [1e4, 1e6, 1e8], "density_a_rthz": [1e-9, 1e-10, 1e-11]},
+    }
+
+
+def model_cases():
+    text = json.dumps(model_record(), indent=1) + "\n"
+    (HERE / "model_ideal.json").write_text(text)
+    print("model_ideal.json: an exact converter, DNL and INL 0; noise 100 pA/rtHz at 1 MHz")
+    (HERE / "model_truncated.json").write_text(text[:len(text) // 2])
+    print("model_truncated.json: the same, cut short halfway")
+    (HERE / "model_garbled.json").write_text(text.replace('"unit_a": 0.00025', '"unit_a": 0.000?5'))
+    print("model_garbled.json: the same, with a number mangled")
+    record = model_record()
+    record["units"]["current_a"] = record["units"]["current_a"][:6]
+    (HERE / "model_six_units.json").write_text(json.dumps(record, indent=1) + "\n")
+    print("model_six_units.json: well-formed, but with six unit currents")
+
+    # the model bench's transient: a thermometer current up 250 uA and a ladder current down 242 uA at 1.05 ns, back at
+    # 8.05 ns, each a 50 ps ramp; the ladder overshoots after its ramp with a decay of 100 ps holding a known area
+    time = np.arange(0, 15e-9 + 0.5e-12, 1e-12)
+    up, down, tau = 1.05e-9, 8.05e-9, 100e-12
+
+    def ramp(centre):
+        return np.clip((time - centre) / 50e-12 + 0.5, 0, 1)
+
+    def overshoot(start, area):
+        return np.where(time >= start, area / tau * np.exp(-np.clip(time - start, 0, None) / tau), 0.0)
+
+    thermometer = 745e-6 + 250e-6 * (ramp(up + 180e-12) - ramp(down + 160e-12))
+    cascode = 988e-6 - 242e-6 * (ramp(up + 200e-12) + overshoot(up + 260e-12, 20e-12))
+    cascode += 242e-6 * (ramp(down + 230e-12) + overshoot(down + 290e-12, 10e-12))
+    pin = thermometer + cascode
+    load = np.empty_like(pin)
+    load[0], decay = pin[0], np.exp(-1e-12 / tau)
+    for index in range(1, pin.size):
+        load[index] = load[index - 1] * decay + pin[index] * (1 - decay)
+    buses = -0.3e-3 + 27e-3 * np.where(time >= up + 300e-12, np.exp(-np.clip(time - up - 300e-12, 0, None) / 0.6e-9), 0.0)
+    buses -= 20e-3 * np.where(time >= down + 300e-12, np.exp(-np.clip(time - down - 300e-12, 0, None) / 0.6e-9), 0.0)
+    # 2 ps steps for 2.5 ns after each edge and 50 ps elsewhere
+    index = np.arange(time.size)
+    kept = (index % 50 == 0) | ((index % 2 == 0) & (((time > up - 0.2e-9) & (time < up + 2.5e-9)) | ((time > down - 0.2e-9) & (time < down + 2.5e-9))))
+    columns = {"time": time, "pin": pin, "load": load, "cascode": cascode, "buses": buses}
+    write("model_step.txt", {name: values[kept] for name, values in columns.items()},
+          "thermometer delays 180 and 160 ps; ladder 230 ps up and 200 ps down with loop areas 10 and 20 ps; "
+          "bus decay 0.6 ns; load pole 100 ps")
+
+
 def main():
+    model_cases()
     linearity("linearity_ideal.txt", {}, "perfect staircase, DNL and INL 0, LSB 7.8125 uA")
     linearity("linearity_inl_late.txt", {60: 0.3, 200: -0.5}, "INL +0.3 at 60 and -0.5 at 200; worst INL 0.5 at 200, worst DNL 0.5 at step 199")
     linearity("linearity_inl_early.txt", {60: 0.5, 200: -0.3}, "INL +0.5 at 60 and -0.3 at 200; worst INL 0.5 at 60, worst DNL 0.5 at step 59")

@@ -42,7 +42,8 @@ pairs) is simulated as extracted from its layout, with capacitance only, and the
 wire loads; signoff's status column says "on the schematic" because those blocks are not drawn.
 The verdict of that run is SIGNOFF OPEN: every binding row that has a bench is met, and the rows of
 the model, the logic bench and the flow have no bench yet and stand in signoff/pending. The INL
-stretch row is missed at one ss_cold sample.
+stretch row is missed at one ss_cold sample. The model bench was added after that run, and the
+whole configuration has not been run with it; its own figures are under Model below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -123,6 +124,88 @@ The verdict of that run is SIGNOFF PASS.
 The extraction that core_dnl simulates holds capacitance only, so the ladder's wire resistance is
 kept small by construction (Design notes, Wire resistance in the drawn ladder).
 
+## Model
+
+withstanddac/model.py is a behavioural model of the converter whose parameters are measured on
+the converter's own transistors, at the corner and with the mismatch draw of the run. The output
+current of a code is the out bus's standing sink plus the thermometer units that are on plus the
+current that the ladder draws from the out bus, with the load voltage fed back through the output
+conductances. The ladder current is solved from the measured arm, series and terminator
+resistances and the on-resistances of the switches and dummies, with unit 8 sinking its measured
+current and the out bus held at the measured offset above the dump bus. The dump bus moves by about
+18 mV over the ladder's codes and 20 mV more as the thermometer units leave the dummy load, so the
+on-resistances, the standing sink and unit 8 follow the bus potential. The dynamics are the delay
+of each segment in each direction, the loop's settling after a ladder step and the load pole. The
+noise is the output current noise density of an ngspice .noise run at code 128 with the driver
+inputs static. It is an estimate, because ngspice has no periodic noise analysis and its devices
+are silent in transient. A single res_high_po of the ladder's size, in a .noise deck of its own
+outside the project, gave 2.213 nV/√Hz against 2.215 nV/√Hz from 4kTR at 25 C, so the kit's poly
+resistors do make their thermal noise in .noise.
+
+The model bench is one command, `python3 -m withstanddac.model_bench`, which lists the six leaf
+blocks and simulates them through signoff's header and netlist with the connecting level of
+cells/dac_analog.spice. All its decks instantiate the converter alone, so ngspice draws the same
+mismatch in each, and every deck writes the draws of three devices, which the bench compares.
+
+| Deck | Run | Measures |
+|---|---|---|
+| blocks | Codes 0, 31, 224 and 255 as operating points, 255 again with the load's top 0.1 V above the supply, then .noise at code 128 from 10 kHz to 100 MHz | Unit currents and output conductances, arm, series and terminator resistances, switch and dummy on-resistances and their change with the bus, unit 8's current, bus potential and offset, amplifier gain, standing sink, noise |
+| step | 127 to 128 at 1 ns and back at 8 ns, 100 ps edges through 100 ohm, 15 ns | Mean delay of each segment in each direction, the loop's settling as a time constant and an area, the load pole |
+| sweep | All 256 codes as operating points, the fixture of the linearity bench | The transistors' output current by code |
+
+| Figure | Meaning |
+|---|---|
+| model_dnl_lsb, transistor_dnl_lsb | Worst DNL over the 255 steps against the endpoint line |
+| dnl_agreement_lsb | Difference of the two worst DNLs, the figure of the model_agreement row |
+| dnl_step_difference_lsb, dnl_step_difference_code | Largest difference of model and transistor DNL at one step, and the upper code of that step |
+| model_inl_lsb, transistor_inl_lsb | Worst INL against the endpoint line |
+| sfdr_dbc | SFDR of the model's load current up to 25 MHz, for a full-scale 1 MHz sine at 50 MS/s |
+| noise_pa_rthz | Output current noise density at 1 MHz, code 128, an estimate from .noise |
+| bus_offset_mv, segment_skew_ps | Out bus less dump bus with the ladder empty, and the thermometer delay less the ladder's mean delay |
+
+The run folder also holds model_parameters.json (the parameter record, which
+`python3 -m withstanddac.model` reads again), model_currents.txt (transistor and model current by
+code), model_spectrum.txt (harmonics 1 to 100 in dBc), model_waveform.txt (one period of the load
+current) and model_noise.txt (the noise estimate by frequency).
+
+The sine takes exactly 50 samples a period, offset half a sample in phase so that no sample falls
+on a rounding tie and the codes reach 0 and 255. Its quantisation error is then periodic and falls
+on the harmonics: an exact 8-bit converter gives 55.83 dBc through the hold (the 21st harmonic),
+which leaves 0.83 dB of the stretch row's 55 dBc to the converter itself.
+
+The figures below are from `signoff sim signoff/withstanddac.toml model` on this tree, with the
+drawn core extracted and the other blocks as schematics. The tt row has ten samples, the others
+two each. They are the model's figures against the transistors of the same runs.
+
+| Corner | transistor_dnl_lsb | dnl_agreement_lsb | dnl_step_difference_lsb | sfdr_dbc | noise_pa_rthz |
+|---|---|---|---|---|---|
+| tt | 0.073 to 0.244 | 0.000090 to 0.00019 | 0.00025 to 0.0012 | 55.24 to 56.43 | 195 to 199 |
+| ss_cold | 0.172 to 0.227 | 0.00034 to 0.0019 | 0.0023 to 0.0024 | 55.76 to 55.83 | 190 to 191 |
+| ss_hot | 0.077 to 0.138 | 0.00021 to 0.00030 | 0.00082 to 0.0011 | 55.82 to 55.95 | 196 to 197 |
+| ff_hot | 0.100 to 0.141 | 0.00031 to 0.00033 | 0.00097 to 0.0013 | 55.85 to 56.22 | 199 |
+
+A run takes 2.5 to 4.2 minutes of CPU, of which the blocks and step decks take 11 to 16 s and the
+transistor sweep the rest.
+
+## Dummy switches
+
+`make dummies` runs codes 0 to 32 and 255 of the converter at tt on nominal devices, with every
+block as a schematic, at 1.62, 1.8 and 1.98 V and at -40, 25 and 85 C. It runs once as drawn and
+once with the ladder's always-on devices shorted out and its resistors unchanged, a variant of the
+core that withstanddac/dummies.py writes into build/dummies/shorted and that is never a product
+cell. doc/dummies.csv records the DNL of the 15 to 16 step, the worst of the 31 ladder steps and the 31
+to 32 carry against the endpoint line, for each of the 18 runs.
+
+| Ladder | DNL at 15 to 16, over the nine conditions | Worst ladder step |
+|---|---|---|
+| As drawn, with dummies | -0.113 to +0.032 LSB | 0.113 LSB (1.62 V, -40 C) |
+| Dummies shorted | -3.234 to -1.793 LSB | 3.234 LSB (1.62 V, 85 C) |
+
+Without the dummies the arms carry a switch that the series resistors lack, so the ladder's MSB
+falls short by 1.8 to 3.2 LSB, most at low supply and high temperature, where the switches are
+weakest. With them the residual follows the supply more than the temperature, from -0.11 LSB at
+1.62 V to +0.03 LSB at 1.98 V.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -148,7 +231,9 @@ and the tests, which are what CI runs, with
 
 Both install the Python packages of requirements.txt first. `make test` draws the core, runs pytest on the extractors, the logic netlist typer and the
 placement of the drawn core, then `signoff run` on each configuration in signoff/. `make sim BENCH=glitch CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the
-benches at the crossings of doc/crossings.rst, outside CI.
+benches at the crossings of doc/crossings.rst, outside CI. `make dummies`, also outside CI, runs
+the ladder with and without its dummy switches over supply and temperature and writes
+doc/dummies.csv.
 
 `signoff` is a tool that the project needs and does not contain. It judges what the project
 builds against the locked limits; its last line is the verdict, and only SIGNOFF PASS is signed
@@ -161,9 +246,9 @@ which also names every part that is not built yet.
 |---|---|
 | cells/ | One hand-written SPICE subcircuit per block, the core level dac_core, the level dac_analog with every analog block, and the top level withstanddac |
 | rtl/ | dac_logic.sv and its Yosys script |
-| benches/ | ngspice decks, one per bench, and crossings.toml, the configuration of `make crossings` |
-| withstanddac/ | Extractors run as the decks' post scripts, and the script that types the gate netlist into SPICE |
+| benches/ | ngspice decks, one per bench, the model bench's transient fixture, and the configurations of `make crossings` and `make dummies` |
+| withstanddac/ | Extractors run as the decks' post scripts, the model and its bench, the dummies script, and the script that types the gate netlist into SPICE |
 | tests/ | pytest, with written cases in tests/cases/ and deliberate test bugs in tests/faults/ |
 | layout/ | The klayout.db script that draws the core, and the script of its picture (`make layout-png`) |
 | signoff/ | The locked limits, the configurations and the pending list |
-| doc/ | Design review table, design notes, the crossings' figures and the picture of the drawn core |
+| doc/ | Design review table, design notes, the crossings' figures, the dummies record and the picture of the drawn core |
