@@ -31,16 +31,22 @@ PARAMETERS = [
     ("Settled error, clocked sequence", "function", "24 codes at 50 MHz from the endpoint line", "LSB", "converter"),
     ("Full-scale shift over supply", "fs_supply", "1.62 to 1.98 V, at -40, 25 and 85 C", "LSB", "converter"),
     ("Full-scale to reference ratio drift", "fs_tempco", "-40 to 85 C", "%", "converter"),
-    ("Settling, full-scale step up", "settling_up", "to 0.5 LSB from the clock edge", "ns", "converter"),
-    ("Settling, full-scale step down", "settling_down", "to 0.5 LSB from the clock edge", "ns", "converter"),
+    ("Settling, full-scale step up", "settling_up", "to 0.5 LSB from the clock edge, ss_cold and ss_hot", "ns", "converter"),
+    ("Settling, full-scale step down", "settling_down", "to 0.5 LSB from the clock edge, ss_cold and ss_hot", "ns", "converter"),
     ("Midscale glitch area", "glitch", "127 to 128 and back, at the load", "pV·s", "converter"),
     ("SFDR", "sfdr_stretch", "1 MHz full-scale sine at 50 MS/s", "dBc", "model"),
     ("Output current noise density", ("model", "noise_pa_rthz"), "mid-scale, 1 MHz", "pA/√Hz", "estimate"),
-    ("Power", "power", "code 255, 50 MHz clock, output current included", "mW", "converter"),
+    ("Power", "power", "code 255, 50 MHz clock, output current included, tt only", "mW", "converter"),
     ("Power-up time", ("function", "powerup_ns"), "supply ramp start to zero scale within 0.5 LSB", "ns", "converter"),
     ("Boost loop phase margin", "phase_margin", "codes 0 and 255", "deg", "converter"),
     ("Model DNL against transistors", "model_agreement", "same mismatch draw, 10 samples a corner", "LSB", "model"),
 ]
+
+DUMMY_COLUMNS = {"ladder": "Ladder", "supply_v": "Supply (V)", "temperature_c": "Temperature (C)",
+                 "dnl_16_lsb": "DNL 15 to 16 (LSB)", "ladder_dnl_lsb": "Worst ladder step (LSB)",
+                 "ladder_step": "At step", "carry_dnl_lsb": "DNL 31 to 32 (LSB)"}
+LADDERS = {"with_dummies": "as drawn", "dummies_shorted": "dummies shorted"}
+LABEL_LAYERS = {68: "met1", 69: "met2", 70: "met3", 71: "met4"}
 
 SOURCES = {
     "converter": "extracted core",
@@ -193,7 +199,10 @@ def dummies_table():
         raise RecordError(f"{path}: no record of the ladder with and without dummies (make dummies)")
     lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
     reader = list(csv.reader(lines))
-    return table(reader[0], reader[1:])
+    if reader[0] != list(DUMMY_COLUMNS):
+        raise RecordError(f"{path}: columns {reader[0]}, where {list(DUMMY_COLUMNS)} are expected")
+    rows = [[LADDERS.get(row[0], row[0]), *row[1:]] for row in reader[1:]]
+    return table(list(DUMMY_COLUMNS.values()), rows)
 
 
 def write(runs, doc):
@@ -213,7 +222,7 @@ def write(runs, doc):
     plots.glitch(spec / "glitch" / worst_glitch / "glitch.txt", doc / "glitch.png", worst_glitch)
     plots.spectrum(spec / "model" / worst_dnl.replace(" sample ", "_sample_") / "model_spectrum.txt",
                    doc / "spectrum.png", worst_dnl)
-    pin_rows = [[pin, f"{layer}/{datatype}", f"{x:.2f}", f"{y:.2f}"] for pin, (layer, datatype, x, y) in sorted(pins.items())]
+    pin_rows = [[pin, LABEL_LAYERS.get(layer, f"{layer}/{datatype}"), f"{x:.2f}", f"{y:.2f}"] for pin, (layer, datatype, x, y) in sorted(pins.items())]
     largest = max(value for _, value in values["dnl"])
     monotonic = (f"Every step of every corner and sample run is within {largest:.2f} LSB of 1 LSB, so the converter is "
                  "monotonic there." if largest < 1 else
@@ -292,7 +301,8 @@ reference rising alongside and reset held low, until the output has settled to i
 
 .. figure:: spectrum.png
 
-   Harmonics of the model's output for a 1 MHz full-scale sine at 50 MS/s, with the parameters of {worst_dnl}.
+   Harmonics of the model's output up to 25 MHz for a 1 MHz full-scale sine at 50 MS/s, with the parameters
+   of {worst_dnl}.
 
 Ports
 -----

@@ -84,8 +84,9 @@ def spectrum(record, path, where):
     table = read_table(record, ["harmonic", "frequency_mhz", "level_dbc"])
     if table["harmonic"].size < 2:
         raise RecordError(f"{record}: fewer than two harmonics")
+    nyquist = table["frequency_mhz"] <= 25
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.stem(table["frequency_mhz"], np.maximum(table["level_dbc"], -140), bottom=-140, basefmt=" ")
+    axis.stem(table["frequency_mhz"][nyquist], np.maximum(table["level_dbc"][nyquist], -140), bottom=-140, basefmt=" ")
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("level (dBc)")
     axis.set_ylim(-140, 5)

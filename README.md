@@ -279,8 +279,13 @@ and the tests, which are what CI runs, with
 
     make test
 
-Both install the Python packages of requirements.txt first. `make test` draws the core, runs pytest on the extractors, the logic netlist typer, the logic bench and the
-placement of the drawn core, then `signoff run` on each configuration in signoff/. `make sim BENCH=glitch CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the
+Both install the Python packages of requirements.txt first. `make logic` places and routes the
+logic through the stock OpenROAD flow and types its netlist into SPICE. `make test` draws the
+core, runs pytest on the extractors, the model, the logic netlist typer, the logic bench, the flow
+reader, the datasheet generator and the placement of the drawn core, then `signoff run` on each
+configuration in signoff/, and last builds the datasheet from those runs into build/datasheet.
+`make datasheet` writes doc/datasheet.rst and its plots from the runs in build/signoff (or
+RUNS=folder). `make sim BENCH=glitch CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the
 benches at the crossings of doc/crossings.rst, outside CI. `make dummies`, also outside CI, runs
 the ladder with and without its dummy switches over supply and temperature and writes
 doc/dummies.csv.
