@@ -335,4 +335,4 @@ which also names every part that is not built yet.
 | layout/ | The klayout.db script that draws the core, and the script of its picture (`make layout-png`) |
 | flow/ | The logic's OpenROAD flow configuration, constraints, hooks and run script (`make flow`) |
 | signoff/ | The locked limits, the configurations and the pending list |
-| doc/ | Design review table, design notes, the crossings' figures, the dummies record and the picture of the drawn core |
+| doc/ | Datasheet and its plots, design review table, design notes, the crossings' figures, the dummies record and the picture of the drawn core |
