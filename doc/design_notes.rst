@@ -313,3 +313,13 @@ the fault), and gave a worst DNL of 1.680 LSB against 1.679 LSB from the transis
 command on the tree without the fault gives 0.0122 LSB from the model and 0.0124 LSB from the
 transistors, so the fault moves the model's DNL by 1.67 LSB and the model follows the transistors
 within 0.001 LSB either way.
+
+Clock tree load in the routed netlist
+-------------------------------------
+
+The first whole run with the decoder fault applied stopped in the fault's build: the clock tree of
+the faulted logic carried a dummy load, an inverter (clkload0) whose output is left unconnected,
+and the script that types the netlist into SPICE refused any cell with a missing pin. The script
+now reads each cell's output pins from the kit's blackbox Verilog, gives an unconnected output a
+node of its own and still refuses a missing input. The faulted copy then built and its logic bench
+gave 492 failures.

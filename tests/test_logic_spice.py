@@ -86,14 +86,38 @@ def test_missing_endmodule_fails(cells):
         logic_spice.type_netlist(text, cells)
 
 
-def test_unused_tie_output_gets_own_node(cells):
+@pytest.fixture(scope="module")
+def outputs():
+    return logic_spice.read_outputs(logic_spice.outputs_path())
+
+
+def test_kit_outputs(outputs):
+    assert outputs["sky130_fd_sc_hd__clkinv_1"] == {"Y"}
+    assert outputs["sky130_fd_sc_hd__dfrtp_1"] == {"Q"}
+
+
+def test_unused_tie_output_gets_own_node(cells, outputs):
     text = (CASES / "logic_small.v").read_text().replace(",\n    .LO(tie_low)", "")
-    spice = logic_spice.type_netlist(text, cells)
+    spice = logic_spice.type_netlist(text, cells, outputs=outputs)
     assert instance(spice, "X_2_")[5:7] == ["tie_high", "_2__LO"]
 
 
-def test_missing_input_pin_fails(cells):
+def test_unused_output_needs_kit_directions(cells):
+    text = (CASES / "logic_small.v").read_text().replace(",\n    .LO(tie_low)", "")
+    with pytest.raises(logic_spice.NetlistError, match="LO"):
+        logic_spice.type_netlist(text, cells)
+
+
+def test_clock_dummy_load_output_gets_own_node(cells, outputs):
+    text = (CASES / "logic_small.v").read_text().replace(
+        "endmodule", "  sky130_fd_sc_hd__clkinv_1 clkload0 (\n    .A(clk)\n  );\nendmodule")
+    spice = logic_spice.type_netlist(text, cells, outputs=outputs)
+    assert instance(spice, "Xclkload0") == [
+        "Xclkload0", "clk", "vssd", "vssd", "vddd", "vddd", "clkload0_Y", "sky130_fd_sc_hd__clkinv_1"]
+
+
+def test_missing_input_pin_fails(cells, outputs):
     text = (CASES / "logic_small.v").read_text().replace("    .RESET_B(rst_n)\n", "").replace(
         ".Q(t[5]),", ".Q(t[5])")
     with pytest.raises(logic_spice.NetlistError, match="RESET_B"):
-        logic_spice.type_netlist(text, cells)
+        logic_spice.type_netlist(text, cells, outputs=outputs)
