@@ -35,38 +35,40 @@ a buf_8 so that the switch drivers see sharp edges of equal delay in both direct
 ## Results
 
 The figures below are printed in spec/table.md by `signoff run signoff/withstanddac.toml`
-(signoff 1.6c), run by .ci/run on a clean clone on 2026-12-25, at tt, ss_cold, ss_hot and ff_hot
-with ten mismatch samples where a row has them. The drawn core (unit cells, ladder and switch
-pairs) is simulated as extracted from its layout, with capacitance only, and the other blocks
-(bias, drivers, boost amplifier, output stage and the logic's cells) as schematics with estimated
-wire loads; signoff's status column says "on the schematic" because those blocks are not drawn.
-The verdict of that run is SIGNOFF OPEN: every binding row that has a bench is met, and the rows of
-the model, the logic bench and the flow have no bench yet and stand in signoff/pending. The INL
-stretch row is missed at one ss_cold sample. The model bench was added after that run, and the
-whole configuration has not been run with it; its own figures are under Model below.
+(signoff 1.6c), run by .ci/run on a clean clone of commit 2acdd95 on 2026-12-25 (63 min 10 s of wall
+time for both configurations), at tt, ss_cold, ss_hot and ff_hot with ten mismatch samples where a
+row has them. The drawn core (unit cells, ladder and switch pairs) is simulated as extracted from
+its layout, with capacitance only, and the other blocks (bias, drivers, boost amplifier, output
+stage and the logic's routed cells) as schematics with estimated wire loads; signoff's status
+column says "on the schematic" because those blocks are not drawn. The model rows are the model's
+figures against the transistors of the same runs. The verdict of that run is SIGNOFF PASS: every
+binding row is met and every planted fault is caught. Two stretch rows are missed at one ss_cold
+sample each, INL (0.534 against 0.5 LSB) and SFDR (54.90 against 55 dBc); an exact 8-bit converter
+sampled 50 times a period gives 55.83 dBc, so the SFDR stretch row leaves the converter 0.83 dB.
+doc/datasheet.rst is generated from this run by `make datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Clocked code sequence, settled error from the endpoint line, typical | at most 1 | 0.040112 | LSB | tt | 0.040112 | 0.040112 | met on the schematic |
-| Clocked code sequence, settled error from the endpoint line | at most 1 | 0.12426 | LSB | ss_cold | 0.040112 | 0.12426 | met on the schematic |
+| Clocked code sequence, settled error from the endpoint line, typical | at most 1 | 0.040181 | LSB | tt | 0.040181 | 0.040181 | met on the schematic |
+| Clocked code sequence, settled error from the endpoint line | at most 1 | 0.12422 | LSB | ss_cold | 0.040181 | 0.12422 | met on the schematic |
 | Full-scale current, 256 endpoint LSBs | at least 1.9, at most 2.1 | 2.0058 | mA | ff_hot | 1.9976 | 2.0058 | met on the schematic |
 | DNL over all 255 code steps, with mismatch | at most 0.5 | 0.40662 | LSB | ss_cold sample 9 | 0.064484 | 0.40662 | met on the schematic |
 | INL against the endpoint line, with mismatch | at most 1 | 0.53376 | LSB | ss_cold sample 10 | 0.1025 | 0.53376 | met on the schematic |
 | INL against the endpoint line, with mismatch (stretch) | at most 0.5 | 0.53376 | LSB | ss_cold sample 10 | 0.1025 | 0.53376 | missed on the schematic (stretch) |
 | Full-scale current shift over 1.62 to 1.98 V | at most 0.5 | 0.11098 | LSB | ff_hot temp=85 | 0.052066 | 0.11098 | met on the schematic |
 | Full-scale to reference current ratio drift, -40 to 85 C | at most 1 | 0.21105 | % | ff_hot | 0.041642 | 0.21105 | met on the schematic |
-| Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 2.8605 | ns | ss_hot | 2.5171 | 2.8605 | met on the schematic |
-| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 3.1523 | ns | ss_hot | 2.6155 | 3.1523 | met on the schematic |
-| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 12.189 | pV·s | ff_hot | 7.7954 | 12.189 | met on the schematic |
-| Power at code 255 with the 50 MHz clock running, output current included | at most 9 | 7.9989 | mW | tt | 7.9989 | 7.9989 | met on the schematic |
-| Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 60.167 | deg | ff_hot | 60.167 | 76.809 | met on the schematic |
-| Model worst DNL against the transistors, same mismatch draw | at most 0.15 |  | LSB |  |  |  | not measured |
-| SFDR, 1 MHz sine at 50 MS/s, from the model (stretch) | at least 55 |  | dBc |  |  |  | not measured (stretch) |
-| Self-checking RTL bench against the reference model | at most 0 |  | count |  |  |  | not measured |
-| Outputs unknown after reset, in Icarus | at most 0 |  | count |  |  |  | not measured |
-| Routing and DRC violations from the stock OpenROAD flow | at most 0 |  | count |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 3.1084 | ns | ss_hot | 2.7507 | 3.1084 | met on the schematic |
+| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 3.3988 | ns | ss_hot | 2.8469 | 3.3988 | met on the schematic |
+| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 12.181 | pV·s | ff_hot | 7.867 | 12.181 | met on the schematic |
+| Power at code 255 with the 50 MHz clock running, output current included | at most 9 | 8.013 | mW | tt | 8.013 | 8.013 | met on the schematic |
+| Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 60.163 | deg | ff_hot | 60.163 | 76.805 | met on the schematic |
+| Model worst DNL against the transistors, same mismatch draw | at most 0.15 | 0.0026831 | LSB | ss_cold sample 4 | 8.5816e-05 | 0.0026831 | met on the schematic |
+| SFDR, 1 MHz sine at 50 MS/s, from the model (stretch) | at least 55 | 54.901 | dBc | ss_cold sample 9 | 54.901 | 56.434 | missed on the schematic (stretch) |
+| Self-checking RTL bench against the reference model | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Routing and DRC violations from the stock OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 1.93 | ns | tt | 1.93 | 1.93 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1066 | ns | tt | 0.1066 | 0.1066 | met |
 
 The same run prints the figures below, which no row limits. The zero-scale current is the out
 bus's 750 uA standing sink, which flows into iout at every code.
@@ -74,11 +76,19 @@ bus's 750 uA standing sink, which flows into iout at every code.
 | Figure | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Zero-scale current, zero_scale_ma (mA) | 0.7499 | 0.7519 | 0.7509 | 0.7482 | function |
+| Power-up time from the supply ramp to zero scale within 0.5 LSB, powerup_ns (ns) | 508 | 580 | 581 | 485 | function |
 | Worst bus offset change across a thermometer carry, carry_offset_mv (mV) | 0.0012 | 0.0017 | 0.0031 | 0.035 | linearity |
 | Bus offset at code 128 over ten samples, standard deviation (mV) | 0.43 | 0.43 | 0.42 | 0.44 | linearity |
 | Low-frequency loop gain, worse of codes 0 and 255, loop_gain_db (dB) | 81.9 | 80.6 | 70.0 | 79.7 | loop |
-| Error 5 ns after the clock edge, worse step, error_5ns_lsb (LSB) | | 0.105 | 0.118 | | step |
-| Skew of the thermometer current after the ladder current, 127 to 128 and back, skew_up_ps and skew_down_ps (ps) | -26, -20 | +2, -1 | -13, -19 | -27, -22 | glitch |
+| Error 5 ns after the clock edge, worse step, error_5ns_lsb (LSB) | | 0.100 | 0.123 | | step |
+| Skew of the thermometer current after the ladder current, 127 to 128 and back, skew_up_ps and skew_down_ps (ps) | -26, -20 | +2, -1 | -13, -18 | -27, -21 | glitch |
+| Output current noise density at 1 MHz, code 128, ten samples, noise_pa_rthz (pA/√Hz, .noise estimate) | 195 to 199 | 190 to 194 | 196 to 199 | 199 to 202 | model |
+
+The settling figures rose by about 0.25 ns from the run before, when the benches began to simulate
+the routed netlist of the logic, whose clock tree and input buffers add delay from the clock pin.
+The core configuration's run (`signoff run signoff/core.toml`, same CI run) gave SIGNOFF PASS with
+core_dnl at most 0.263 LSB (ss_cold) and its three faults caught; the configuration of the
+converter caught the decoder fault.
 
 The crossings of the specification's ranges that the locked corners leave out (slow process with
 low passives, fast process hot at low supply, fast process with high passives, and skewed process
@@ -108,7 +118,7 @@ point-mirror place in the upper two, which puts the centroid of every R and 2R a
 centre. Ladder nets run on 1.6 um met3 tracks and met4 spines, because a few ohms of wire in an
 arm are a visible error in its weight. Each switch pair is mirrored about its common source.
 
-| Check, `signoff run signoff/core.toml` by .ci/run on 2026-12-25 | Result |
+| Check, `signoff run signoff/core.toml` by .ci/run on 2026-12-25 (commit 2acdd95) | Result |
 |---|---|
 | drc, KLayout deck and Magic full rules | no violation |
 | lvs | match |
@@ -223,7 +233,9 @@ on a rounding tie and the codes reach 0 and 255. Its quantisation error is then 
 on the harmonics: an exact 8-bit converter gives 55.83 dBc through the hold (the 21st harmonic),
 which leaves 0.83 dB of the stretch row's 55 dBc to the converter itself.
 
-The figures below are from `signoff sim signoff/withstanddac.toml model` on this tree, with the
+The CI run of Results gives the model rows at ten samples a corner (agreement at most 0.0027 LSB,
+at ss_cold sample 4). The figures below are from `signoff sim signoff/withstanddac.toml model`, run
+while the model was built, with the
 drawn core extracted and the other blocks as schematics. The tt row has ten samples, the others
 two each. They are the model's figures against the transistors of the same runs.
 
