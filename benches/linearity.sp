@@ -8,10 +8,6 @@ vdda vdda 0 {vdd}
 eladder_copy ladder_copy 0 xdut.xcore.ladder_in 0 1
 xladder_copy ladder_copy iref xdut.vbc 0 unit_cell
 
-* every code falls back to gmin stepping, whose steps share this limit; 15 in place of 50 ran about
-* a third faster with currents equal to 1e-12 A
-.option itl2=15
-
 .control
 dc vcode 0 255 1
 let iout = i(vload)

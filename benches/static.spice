@@ -38,3 +38,8 @@ rb1 b1_source b1 100
 rb0 b0_source b0 100
 
 xdut t6 t5 t4 t3 t2 t1 t0 b4 b3 b2 b1 b0 iref iout cgate cgate vdda 0 dac_analog
+
+* under signoff's ngbehavior=hsa every operating point is solved from scratch by gmin stepping, whose
+* steps share the itl2 limit; skipping the plain first attempt and taking finer gmin steps at the default
+* reltol halves the iterations, with every code's current within 1e-10 A of the settings before
+.option itl2=15 noopiter gminfactor=1.5 reltol=1e-3

@@ -26,19 +26,26 @@ def test_garbled_values_fail(tmp_path):
         datasheet.read_values(path)
 
 
+def test_empty_value_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ndnl,tt sample 1,0.2,LSB,schematic\ninl,tt sample 1,,LSB,schematic\n")
+    with pytest.raises(RecordError, match="unreadable"):
+        datasheet.read_values(path)
+
+
 def test_missing_values_fail(tmp_path):
     with pytest.raises(RecordError, match="no such table"):
         datasheet.read_values(tmp_path / "values.csv")
 
 
 def test_bench_log_figures(tmp_path):
-    run = tmp_path / "model" / "tt_sample_1"
+    run = tmp_path / "linearity" / "tt_sample_1"
     run.mkdir(parents=True)
-    (run / "command.log").write_text("model bench: note\nnoise_pa_rthz = 12.5\nsfdr_dbc = 61\n")
-    assert datasheet.bench_figures(tmp_path, "model", "command.log") == {
+    (run / "command.log").write_text("linearity bench: note\nnoise_pa_rthz = 12.5\nsfdr_dbc = 61\n")
+    assert datasheet.bench_figures(tmp_path, "linearity", "command.log") == {
         "tt sample 1": {"noise_pa_rthz": 12.5, "sfdr_dbc": 61.0}}
 
 
 def test_bench_without_runs_fails(tmp_path):
     with pytest.raises(RecordError, match="no runs"):
-        datasheet.bench_figures(tmp_path, "model", "command.log")
+        datasheet.bench_figures(tmp_path, "linearity", "command.log")

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from withstanddac import dummies, model, model_bench
+from withstanddac import dummies, model, linearity_bench
 from withstanddac.records import RecordError
 
 ROOT = Path(__file__).parent.parent
@@ -155,7 +155,7 @@ def test_record_round_trip(tmp_path):
 # bench measurements
 
 def test_delays_loop_and_load_of_a_known_step():
-    found = model_bench.timing(CASES / "model_step.txt")
+    found = linearity_bench.timing(CASES / "model_step.txt")
     assert found["thermometer_delay_s"] == pytest.approx([180e-12, 160e-12], abs=1e-12)
     assert found["ladder_delay_s"] == pytest.approx([230e-12, 200e-12], abs=1e-12)
     assert found["loop_area_s"] == pytest.approx([10e-12, 20e-12], abs=0.5e-12)
@@ -167,23 +167,23 @@ def test_truncated_step_record_fails(tmp_path):
     lines = (CASES / "model_step.txt").read_text().splitlines()
     (tmp_path / "step.txt").write_text("\n".join(lines[:len(lines) // 2]) + "\n")
     with pytest.raises(RecordError, match="ends at"):
-        model_bench.timing(tmp_path / "step.txt")
+        linearity_bench.timing(tmp_path / "step.txt")
 
 
 def schematic_core():
     text = "\n".join((ROOT / "cells" / name).read_text() for name in
                      ("dac_core.spice", "unit_cell.spice", "thermo_switch.spice", "ladder_switch.spice", "r2r_ladder.spice"))
-    circuits = model_bench.subcircuits(text + "\n" + model_bench.connecting_level())
-    return circuits, list(model_bench.flatten(circuits, "dac_core"))
+    circuits = linearity_bench.subcircuits(text + "\n" + linearity_bench.connecting_level())
+    return circuits, list(linearity_bench.flatten(circuits, "dac_core"))
 
 
 def test_roles_and_nodes_of_the_schematic_core():
     circuits, devices = schematic_core()
-    found = model_bench.roles(devices)
+    found = linearity_bench.roles(devices)
     assert all(len(members) == 1 for members in found.values())
     assert found["dummy4"] == ["@m.xdut.xcore.xladder.xmd4.msky130_fd_pr__nfet_01v8_lvt[id]"]
     assert found["thermometer_out5"] == ["@m.xdut.xcore.xpair5.xmout.msky130_fd_pr__nfet_01v8_lvt[id]"]
-    nodes = model_bench.node_names(circuits, model_bench.blocks_fixture(), devices)
+    nodes = linearity_bench.node_names(circuits, linearity_bench.blocks_fixture(), devices)
     assert nodes["xladder_n0"] == "xdut.xcore.xladder.n0"
     assert nodes["obus"] == "xdut.obus"
     assert nodes["iout"] == "iout"
@@ -193,16 +193,16 @@ def test_roles_and_nodes_of_the_schematic_core():
 def test_a_core_without_a_role_fails():
     _, devices = schematic_core()
     devices = [device for device in devices if device[0][-1] != "xmdt"]
-    with pytest.raises(model_bench.BenchError, match="terminator"):
-        model_bench.roles(devices)
+    with pytest.raises(linearity_bench.BenchError, match="terminator"):
+        linearity_bench.roles(devices)
 
 
 def synthetic_points(parameters):
     """Operating points of an ideal converter at the bench's codes, with the ladder's inner nodes from its own solve."""
     ladder = parameters["ladder"]
-    roles = {role: [f"{role} device"] for role in model_bench.ROLES}
+    roles = {role: [f"{role} device"] for role in linearity_bench.ROLES}
     points = {}
-    for name, code, lift in model_bench.OPERATING_POINTS:
+    for name, code, lift in linearity_bench.OPERATING_POINTS:
         bits, on = model.ladder_bits(code), code >> model.BITS
         dump = 0.6 + 1e-3 * on
         out, _ = model.ladder(parameters, bits, 0.2e-3, ladder["unit_a"])
@@ -226,7 +226,7 @@ def synthetic_points(parameters):
         point = {"out_cascode": 750e-6 + out, "gate": 1.2 - out * 1e-3, "load": 0.0}
         volts = {"dbus": dump, "obus": dump + offset, "iout": 1.8 - 200 * (750e-6 + out + on * UNIT) + lift, "dump": 1.0}
         for bit in range(5):
-            volts[model_bench.LADDER_NODES[bit]] = dump + nodes[bit]
+            volts[linearity_bench.LADDER_NODES[bit]] = dump + nodes[bit]
             switch = ladder["out_switch_ohm"][bit] if bits[bit] else ladder["dump_switch_ohm"][bit]
             current = ((offset if bits[bit] else 0.0) - nodes[bit]) / (ladder["arm_ohm"][bit] + switch)
             volts[f"arm{bit}"] = dump + nodes[bit] + current * ladder["arm_ohm"][bit]
@@ -234,7 +234,7 @@ def synthetic_points(parameters):
             point[f"ladder_dump{bit}_0"] = 0.0 if bits[bit] else current
         for bit in range(1, 5):
             current = (nodes[bit - 1] - nodes[bit]) / (ladder["series_ohm"][bit - 1] + ladder["dummy_ohm"][bit - 1])
-            volts[model_bench.SERIES_NODES[bit]] = dump + nodes[bit] + current * ladder["series_ohm"][bit - 1]
+            volts[linearity_bench.SERIES_NODES[bit]] = dump + nodes[bit] + current * ladder["series_ohm"][bit - 1]
             point[f"dummy{bit}_0"] = current
         current = -nodes[0] / (ladder["terminator_ohm"] + ladder["terminator_switch_ohm"])
         volts["xladder_t0"] = dump + nodes[0] + current * ladder["terminator_ohm"]
@@ -255,9 +255,9 @@ def test_block_parameters_of_a_known_ladder():
     parameters["ladder"]["out_switch_ohm"] = np.array([205.0, 201.0, 199.0, 198.0, 202.0])
     parameters["ladder"]["terminator_switch_ohm"] = 207.0
     points, roles = synthetic_points(parameters)
-    timing = model_bench.timing(CASES / "model_step.txt")
+    timing = linearity_bench.timing(CASES / "model_step.txt")
     noise = {"frequency_hz": [1e6], "density_a_rthz": [1e-10]}
-    found = model_bench.parameters(points, roles, noise, timing, {"supply_v": 1.8, "load_ohm": 200.0})
+    found = linearity_bench.parameters(points, roles, noise, timing, {"supply_v": 1.8, "load_ohm": 200.0})
     for name in ("arm_ohm", "series_ohm", "dummy_ohm", "out_switch_ohm", "dump_switch_ohm"):
         assert found["ladder"][name] == pytest.approx(parameters["ladder"][name], rel=1e-9), name
     assert found["ladder"]["terminator_switch_ohm"] == pytest.approx(207.0, rel=1e-9)

@@ -1,4 +1,4 @@
-"""The model bench: block parameters from the converter's own netlist and seed, and the model against the transistor sweep."""
+"""The linearity bench: every code on the transistors, and the model's parameters from the same netlist and seed."""
 
 import math
 import os
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model
+from . import linearity, model
 from .linearity import CODES, endpoint, worst
 from .records import RecordError, read_table, report
 from .waveforms import half_swing_time, window_mean
@@ -20,6 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONNECTING_LEVEL = ROOT / "cells" / "dac_analog.spice"
 STATIC_FIXTURE = ROOT / "benches" / "static.spice"
 STEP_FIXTURE = ROOT / "benches" / "model_step.spice"
+SWEEP_DECK = ROOT / "benches" / "linearity.sp"
+UNIT_CELL = ROOT / "cells" / "unit_cell.spice"
 CORE = "dac_core"
 OUT_CASCODE = "@m.xdut.xout.xmocas.msky130_fd_pr__nfet_01v8_lvt[id]"
 
@@ -172,7 +174,7 @@ def inline(path):
 
 
 def deck(title, setting, fixture, control):
-    return "\n".join([f"* withstanddac model bench: {title}", f'.include "{setting.header}"', f'.include "{setting.netlist}"',
+    return "\n".join([f"* withstanddac linearity bench: {title}", f'.include "{setting.header}"', f'.include "{setting.netlist}"',
                       fixture, ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""])
 
 
@@ -217,14 +219,20 @@ def step_deck(setting, found):
     return deck("segment delays, loop settling and load pole, 127 to 128 and back", setting, inline(STEP_FIXTURE), control)
 
 
-def sweep_deck(setting, found):
-    control = ["dc vcode 0 255 1", "let iout = i(vload)", "wrdata sweep.txt iout", *draw_lines("sweep", found)]
-    # Newton from the previous code never converges, because the offset servo's integrator makes the loop gain
-    # enormous, so every code falls back to gmin stepping, whose steps share this limit. At 15 iterations in place
-    # of 50 a failing step is given up sooner, and 17 codes at ss_cold took 16 s in place of 25 s with the same
-    # currents to 1e-12 A
-    fixture = inline(STATIC_FIXTURE) + "\nvdda vdda 0 {vdd}\n.option itl2=15"
-    return deck("transistor linearity, all 256 codes as operating points", setting, fixture, control)
+def sweep_deck(setting, found, circuits):
+    """benches/linearity.sp, the deck that the core configuration runs, with the draws written beside its record.
+
+    Its own supply parameter is left out, since the header sets the corner's. Its copy of unit 8's stack needs
+    the unit cell's schematic, which an extracted core does not carry."""
+    lines = [line for line in inline(SWEEP_DECK).splitlines() if not re.match(r"(?i)\.param\s+vdd\s*=", line)]
+    if "unit_cell" not in circuits:
+        lines.insert(0, f'.include "{UNIT_CELL}"')
+    end = next((index for index, line in enumerate(lines) if line.strip().lower() == ".endc"), None)
+    if end is None:
+        raise BenchError(f"{SWEEP_DECK}: no .endc")
+    lines[end:end] = draw_lines("sweep", found)
+    return "\n".join(["* withstanddac linearity bench: every code as an operating point", f'.include "{setting.header}"',
+                      f'.include "{setting.netlist}"', *lines, ""])
 
 
 # simulation
@@ -421,13 +429,6 @@ def timing(path):
 
 # comparison
 
-def transistor_currents(setting):
-    table = read_table(setting.folder / "sweep.txt", ["scale", "iout"])
-    if table["scale"].size != CODES or np.abs(table["scale"] - np.arange(CODES)).max() > 1e-6:
-        raise BenchError("sweep.txt: codes are not 0 to 255 in order")
-    return table["iout"]
-
-
 def write_table(path, names, columns, note=None):
     with open(path, "w") as out:
         out.write(" ".join(names) + "\n")
@@ -438,7 +439,7 @@ def write_table(path, names, columns, note=None):
 def compare(setting, record, transistors):
     static = model.transfer(record)
     model_dnl, model_inl = endpoint(static["total"])
-    transistor_dnl, transistor_inl = endpoint(transistors)
+    transistor_dnl, _ = endpoint(transistors)
     model_worst, transistor_worst = abs(worst(model_dnl)[0]), abs(worst(transistor_dnl)[0])
     step_difference, step = worst(model_dnl - transistor_dnl)
     time, current, levels, sfdr = model.spectrum(record)
@@ -452,15 +453,13 @@ def compare(setting, record, transistors):
     skew = np.mean(timing_record["thermometer_delay_s"]) - np.mean(timing_record["ladder_delay_s"] - timing_record["loop_area_s"])
     return {
         "model_dnl_lsb": model_worst,
-        "transistor_dnl_lsb": transistor_worst,
         "dnl_agreement_lsb": abs(model_worst - transistor_worst),
         "dnl_step_difference_lsb": abs(step_difference),
         "dnl_step_difference_code": step + 1,
         "model_inl_lsb": abs(worst(model_inl)[0]),
-        "transistor_inl_lsb": abs(worst(transistor_inl)[0]),
         "sfdr_dbc": sfdr,
         "noise_pa_rthz": model.noise_density(record, model.TONE) * 1e12,
-        "bus_offset_mv": record["buses"]["offset_v"] * 1e3,
+        "model_offset_mv": record["buses"]["offset_v"] * 1e3,
         "segment_skew_ps": skew * 1e12,
     }
 
@@ -484,18 +483,19 @@ def run(environment):
     simulate(setting, "blocks", blocks_text)
     simulate(setting, "step", step_deck(setting, found))
     characterised = time.time()
-    simulate(setting, "sweep", sweep_deck(setting, found))
+    simulate(setting, "sweep", sweep_deck(setting, found, circuits))
     swept = time.time()
     check_draws(setting, found)
 
+    figures = linearity.figures(setting.folder / "linearity.txt")
     points = {name: operating_point(setting, name, probes) for name, _, _ in OPERATING_POINTS}
     record = parameters(points, found, noise_estimate(setting), timing(setting.folder / "step.txt"), about)
     model.write(record, setting.folder / "model_parameters.json")
     record = model.read(setting.folder / "model_parameters.json")
-    figures = compare(setting, record, transistor_currents(setting))
+    figures |= compare(setting, record, read_table(setting.folder / "linearity.txt", ["iout"])["iout"])
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"model bench: characterisation {characterised - started:.1f} s, sweep {swept - characterised:.1f} s, "
+    print(f"linearity bench: characterisation {characterised - started:.1f} s, sweep {swept - characterised:.1f} s, "
           f"ngspice cpu {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
     return figures
 
@@ -504,7 +504,7 @@ def main():
     try:
         report(run(os.environ))
     except (BenchError, RecordError, np.linalg.LinAlgError) as error:
-        sys.exit(f"model: {error}")
+        sys.exit(f"linearity: {error}")
 
 
 if __name__ == "__main__":
