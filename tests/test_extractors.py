@@ -161,6 +161,13 @@ def test_error_at_5ns_takes_the_slower_step(case, slow):
     assert found[f"settle_{slow}_ns"] > found[f"settle_{fast}_ns"]
 
 
+def test_step_that_never_moves_fails():
+    with pytest.raises(RecordError, match="less than 240 LSB"):
+        transient.step_figures(read_table(CASES / "step_flat.txt", transient.BENCHES["step"][0]))
+    done = run("transient", "step", CASES / "step_flat.txt")
+    assert done.returncode != 0 and "less than 240 LSB" in done.stderr
+
+
 def test_settling_counts_from_the_edge_and_needs_a_settled_end():
     from withstanddac.waveforms import settling_time
     time = np.linspace(0, 20e-9, 2001)
@@ -181,6 +188,13 @@ def test_known_glitch_area_and_its_direction():
     assert found["glitch_down_pvs"] == pytest.approx(0, abs=0.02)
     assert found["glitch_pvs"] == pytest.approx(10, abs=0.05)
     assert found["bus_diff_peak_mv"] == pytest.approx(2, abs=1e-6)
+
+
+def test_larger_glitch_after_the_down_step():
+    found = transient.glitch_figures(read_table(CASES / "glitch_pulse_down.txt", transient.BENCHES["glitch"][0]), "t3")
+    assert found["glitch_up_pvs"] == pytest.approx(5, abs=0.05)
+    assert found["glitch_down_pvs"] == pytest.approx(10, abs=0.05)
+    assert found["glitch_pvs"] == pytest.approx(10, abs=0.05)
 
 
 def test_bus_peak_is_taken_in_the_glitch_windows_only():
@@ -300,6 +314,14 @@ def test_tempco_drift():
     done = run("spreads", "tempco", CASES / "tempco_code0.txt", CASES / "tempco_code255.txt")
     assert done.returncode == 0
     assert printed(done.stdout)["ratio_drift_pct"] == pytest.approx(0.8, abs=1e-4)
+
+
+def test_tempco_drift_between_the_named_temperatures():
+    # 1.5 % of the 2.24 mA full scale at 10 C is 1.69 % of its 1.99 mA span above zero scale, on top of the
+    # 0.8 % slope: 2.007 % in all, where the seven named temperatures alone would read 0.8 %
+    done = run("spreads", "tempco", CASES / "tempco_code0.txt", CASES / "tempco_excursion_code255.txt")
+    assert done.returncode == 0
+    assert printed(done.stdout)["ratio_drift_pct"] == pytest.approx(2.007, abs=2e-3)
 
 
 def test_tempco_without_25_c_fails():

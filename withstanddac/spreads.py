@@ -27,11 +27,12 @@ def supply_shift(vdd, full_scale):
 
 
 def ratio_drift(temp, zero, full, reference):
-    """Spread of 256 endpoint LSBs over the reference current, in percent of its 25 C value."""
+    """Spread of 256 endpoint LSBs over the reference current, from -40 to 85 C, in percent of its 25 C value."""
     ratio = 256 * (full - zero) / 255 / reference
-    picked = {point: at(temp, ratio, point, "temperature") for point in TEMPERATURES}
-    values = np.array(list(picked.values()))
-    return (values.max() - values.min()) / picked[25] * 100
+    for point in TEMPERATURES:
+        at(temp, ratio, point, "temperature")
+    inside = (temp >= TEMPERATURES[0] - 1e-6) & (temp <= TEMPERATURES[-1] + 1e-6)
+    return (ratio[inside].max() - ratio[inside].min()) / at(temp, ratio, 25, "temperature") * 100
 
 
 def main(argv=None):

@@ -13,6 +13,7 @@ SETTLED = 2e-9
 GLITCH_WINDOW = 10e-9
 EARLY = 5e-9
 SEGMENT_SWING = 100e-6
+STEP_MOVE = 240
 
 
 def clock_edges(time, clock):
@@ -89,6 +90,9 @@ def step_figures(table):
         settle, early = 0.0, 0.0
         for edge, stop in transitions(held, first, second):
             final = window_mean(time, current, stop - SETTLED, stop)
+            moved = abs(final - window_mean(time, current, edge - SETTLED, edge)) / LSB
+            if moved < STEP_MOVE:
+                raise RecordError(f"the output moves by {moved:.4g} LSB at the step at {edge:.4g} s, less than {STEP_MOVE} LSB")
             settle = max(settle, settling_time(time, current, edge, stop, final, LSB / 2))
             early = max(early, abs(np.interp(edge + EARLY, time, current) - final) / LSB)
         figures[f"settle_{name}_ns"] = settle * 1e9

@@ -175,6 +175,8 @@ def main():
           "tau 1 ns up and 0.8 ns down: 1.7181 LSB up and 255 exp(-6.25) = 0.4923 LSB down at 5 ns")
     write("step_slow_down.txt", clocked(codes, settle(0.8e-9, 1e-9), (2, 5)),
           "tau 0.8 ns up and 1 ns down: 0.4923 LSB up and 1.7181 LSB down at 5 ns")
+    write("step_flat.txt", clocked(codes, lambda time: np.full_like(time, ZERO), (2, 5)),
+          "the output held at 250 uA through both steps, a step that never moved")
 
     # glitch: 127 to 128 at edge 2, back at edge 5; t3 crosses 1.5 ns after each edge
     codes = [127, 127, 128, 128, 128, 127, 127, 127]
@@ -188,16 +190,23 @@ def main():
         current[(time >= edge(2) + delay) & (time < edge(5) + delay)] = ZERO + 128 * LSB
         return current
 
-    def with_pulse(time):
-        # a triangle 2 ns wide and 50 uA high (10 mV at the load) after the up step: 10 pV s
-        current = clean(time)
-        start = edge(2) + 3e-9
+    def triangle(time, current, index, height):
+        # 2 ns wide, starting 3 ns after the edge; 50 uA high is 10 mV at the load and 10 pV s
+        start = edge(index) + 3e-9
         inside = (time >= start) & (time <= start + 2e-9)
-        current[inside] += 50e-6 * (1 - np.abs(time[inside] - start - 1e-9) / 1e-9)
+        current[inside] += height * (1 - np.abs(time[inside] - start - 1e-9) / 1e-9)
         return current
 
+    def with_pulse(time):
+        return triangle(time, clean(time), 2, 50e-6)
+
+    def with_pulses(time):
+        return triangle(time, triangle(time, clean(time), 2, 25e-6), 5, 50e-6)
+
     for name, response, note in (("glitch_clean.txt", clean, "a clean 1 LSB step at the register crossing, 1.5 ns after the clock: 0 pV s"),
-                                 ("glitch_pulse.txt", with_pulse, "the same with a 10 pV s triangle after the up step")):
+                                 ("glitch_pulse.txt", with_pulse, "the same with a 10 pV s triangle after the up step"),
+                                 ("glitch_pulse_down.txt", with_pulses,
+                                  "the same with a 5 pV s triangle after the up step and a 10 pV s one after the down step")):
         record = clocked(codes, response, (2, 5))
         record["t3"] = register(record["time"])
         record["bus_diff"] = np.where(response(record["time"]) > ZERO + 128.5 * LSB, 2e-3, 0.0)
@@ -235,6 +244,9 @@ def main():
     write("tempco_code0.txt", {"temp-sweep": temp, "iout": np.full_like(temp, ZERO), "iref": reference}, "zero scale, flat")
     full = ZERO + 255 * LSB * (1 + 0.008 * (temp - 25) / 125)
     write("tempco_code255.txt", {"temp-sweep": temp, "iout": full, "iref": reference}, "full scale drifting 0.8 % over 125 C")
+    excursion = full * (1 + 0.015 * np.exp(-((temp - 10) / 2) ** 2))
+    write("tempco_excursion_code255.txt", {"temp-sweep": temp, "iout": excursion, "iref": reference},
+          "full scale as in tempco_code255.txt with a 1.5 % excursion at 10 C, between the named temperatures")
     keep = temp != 25
     write("tempco_no25_code0.txt", {"temp-sweep": temp[keep], "iout": np.full(keep.sum(), ZERO), "iref": reference[keep]}, "no 25 C point")
     write("tempco_no25_code255.txt", {"temp-sweep": temp[keep], "iout": full[keep], "iref": reference[keep]}, "no 25 C point")
