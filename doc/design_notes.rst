@@ -323,3 +323,53 @@ and the script that types the netlist into SPICE refused any cell with a missing
 now reads each cell's output pins from the kit's blackbox Verilog, gives an unconnected output a
 node of its own and still refuses a missing input. The faulted copy then built and its logic bench
 gave 492 failures.
+
+Cost of the static sweep
+------------------------
+
+Under signoff's ngbehavior=hsa every operating point of a DC sweep is solved from scratch, so each
+of the 256 codes of the linearity deck went through a full gmin stepping. With the deck's earlier
+`.option itl2=15` a sweep of the whole converter at tt took 145,055 Newton iterations and 175 s
+of CPU. Copies of the deck that signoff wrote for `signoff sim signoff/withstanddac.toml linearity`
+(commit 8dd1de7, drawn core extracted, other blocks as schematics) were run directly with other
+settings, with two or more runs beside them on the machine, so the CPU times are only comparable
+within a pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting added to itl2=15
+     - Iterations a code
+     - Largest change of any code's current
+   * - none (the deck before)
+     - 567 (codes 0 to 255, tt)
+     - 0
+   * - noopiter
+     - 507 (codes 0 to 7)
+     - 1.7e-11 A
+   * - noopiter gminfactor=2
+     - 414 (codes 0 to 7)
+     - 2.3e-11 A
+   * - noopiter gminfactor=1.5
+     - 320 (codes 120 to 135), 315 (codes 0 to 255)
+     - 7.6e-11 A
+   * - noopiter gminfactor=1.5 reltol=1e-3
+     - 288 (codes 120 to 135), 285 (codes 0 to 255, 84 s of CPU)
+     - 6.6e-11 A
+   * - as above, with bypass=1
+     - 289 (codes 120 to 135)
+     - 6.4 mA at ss_cold: a false operating point
+
+The plain first attempt failed at every code before the gmin stepping began, and finer gmin steps
+each converge in a few iterations where a factor of 10 made many fail and be retried. Device bypass
+halved the load time at tt but settled on a false operating point at ss_cold, nominal and with a
+mismatch sample, so it is not used. Nodesets for every node from the solution at code 0 let 32 of
+the 256 codes converge without gmin stepping, and those codes were up to 2.6e-8 A off. Nodesets on
+the 35 bias and amplifier nodes alone let 75 codes converge directly, but the failed plain attempts
+at the others left the sweep at 105,315 iterations. The settings of the last used row
+are in benches/static.spice, which the linearity, supply and tempco decks and the blocks deck of
+the linearity bench share. Against the deck before, every code's current moved by at most
+6.6e-11 A at tt, 2.0e-11 A at ss_cold, 1.2e-11 A at ss_hot, 3.2e-11 A at ff_hot and 1.5e-11 A at
+ss_cold with mismatch seed 3, and the supply and tempco records at tt and ss_cold by at most
+2e-13 A.
+
