@@ -26,7 +26,7 @@ build/logic/dac_logic.v: rtl/dac_logic.sv $(wildcard flow/*)
 build/logic/dac_logic.spice: build/logic/dac_logic.v withstanddac/logic_spice.py | build/python.stamp
 	$(PYTHON) -m withstanddac.logic_spice $< $@
 
-# the logic testbenches in Icarus, on the RTL and on the synthesised netlist
+# the logic testbenches in Icarus, on the RTL and on the routed netlist
 logic-bench: build/logic/dac_logic.v
 	$(PYTHON) -m withstanddac.logic_bench --out build/logic-bench
 
