@@ -13,9 +13,10 @@ The reference diode was first a cascoded diode, with the cascode gate on vbc. At
 built from the same reference current, so the cascode is off and the pin has no path: the bench
 source (50 uA with 10 Mohm) drove the pin to 170 V and the function run stopped with "timestep too
 small". A plain diode fixed the start-up but ran at 0.7 V of Vds against the units' 0.3 V, which
-made full scale 3.5 % low and the full-scale to reference ratio drift by 2.2 % over temperature.
-Two stacked diodes as a clamp then held the pin near 1.2 V, which put every unit gate at 1.2 V and
-sent 7.6 mA into the load during power-up, with code 0 held.
+made full scale 3.5 % low (function bench) and the full-scale to reference ratio drift by 2.2 %
+over temperature (tempco bench). Two stacked diodes as a clamp then held the pin near 1.2 V, which
+put every unit gate at 1.2 V and sent 7.6 mA into the load during power-up, with code 0 held
+(function bench).
 
 The cascoded diode is kept, and a start-up diode of unit size with a 300 uA pmos boost holds the
 pin at one unit Vgs until vbc passes about 0.5 V; a weak inverter on vbc then turns both off. The
@@ -29,48 +30,49 @@ Boost amplifier slow to start
 The amplifier's nmos reference and load reference were 5 uA branches driving about 3 pF of fold
 sink gates and 3.5 pF of load gates. For 500 ns after power-up the out bus sat near 0.2 V with
 the amplifier output at 0.8 V, and the code-0 samples of the function bench wandered by 20 uA.
-The two references now run at 20 uA and 40 uA, and the loop regulates about 150 ns after the
-bias is up. The function bench holds reset until 785 ns, because at ss_cold the bias and the loop
-together need about 550 ns from the start of the supply ramp.
+The two references now run at 20 uA and 40 uA, and in the function bench the loop regulates about
+150 ns after the bias is up. The function bench held reset until 785 ns, because at ss_cold the bias
+and the loop together needed about 550 ns from the start of the supply ramp in that bench.
 
 Switch rail sag on full-scale steps
 -----------------------------------
 
 The low-swing rail vsw had 1.8 pF of MIM decoupling and a 50 uA shunt reference. A 0 to 255 step
 switches all seven thermometer drivers, which draw about 0.3 pC, so vsw fell by 140 mV and took
-about 20 ns to recover. The pair common sources followed it down, the unit cascodes lost their
-margin, and the step up settled in 24.5 ns at tt. The rail now has 10 pF of nfet gate and a
-100 uA shunt reference, vbc has 3 pF of its own, and the step settles in 3.2 ns at tt.
+about 20 ns to recover (step bench at tt). The pair common sources followed it down, the unit
+cascodes lost their margin, and the step up settled in 24.5 ns at tt. The rail now has 10 pF of
+nfet gate and a 100 uA shunt reference, vbc has 3 pF of its own, and the step settles in 3.2 ns at
+tt in the same bench.
 
 Thermometer pair headroom
 -------------------------
 
 With nfet_01v8 switches the body effect at a 0.6 V common source put the switch Vgs near 0.9 V,
 so the rail had to sit at 1.5 to 1.65 V, above the 1.62 V supply at ss_cold. The pairs are
-nfet_01v8_lvt of 12 um in 3 um fingers, and the rail replica is the same device, which puts vsw
-between 1.18 V (ff_hot) and 1.47 V (ss_cold).
+nfet_01v8_lvt of 12 um in 3 um fingers, and the rail replica is the same device, so the rail
+follows the switches' threshold.
 
 Standing sinks moved with the supply
 ------------------------------------
 
 The first standing sinks were single nfets on a gate made from a pmos mirror copy. Their current
 followed the pmos channel-length modulation, and full scale moved by 1.8 to 2.1 LSB over the
-supply range against the 0.5 LSB limit. The sinks are now cascoded like the unit cells and sit on
-the unit biases; the spread is 0.15 to 0.24 LSB.
+supply range against the 0.5 LSB limit (supply bench). The sinks are now cascoded like the unit
+cells and sit on the unit biases, and the same bench gives a spread of 0.15 to 0.24 LSB.
 
 Midscale glitch with 250 uA sinks
 ---------------------------------
 
-With 250 uA standing sinks the glitch at 128 to 127 was 20.4 pV·s at tt. The ladder's 242 uA
+With 250 uA standing sinks the glitch at 128 to 127 was 20.4 pV·s at tt (glitch bench). The ladder's 242 uA
 doubled the out cascode's current at each carry, so the out bus dipped and the ladder delivered
 too little until the loop recovered (finding R11 of the design review). The sinks are
-now 750 uA, three unit cells' worth each, and the cascodes are 80 um wide; the glitch at tt is
-13.2 pV·s and power is 7.3 mW.
+now 750 uA, three unit cells' worth each, and the cascodes are 80 um wide. The glitch bench then
+gave 13.2 pV·s at tt, and the power bench 7.3 mW.
 
 Midscale glitch at the corners
 ------------------------------
 
-With the 750 uA sinks the glitch met its limit at tt (13.2 pV·s) but reached 17.7 pV·s at
+With the 750 uA sinks the glitch bench met its limit at tt (13.2 pV·s) but reached 17.7 pV·s at
 ss_cold (127 to 128) and 19.2 pV·s at ff_hot (128 to 127). The first ladder driver led the
 thermometer driver by 110 to 190 ps. Matched to it within 35 ps by two more inverters in each
 phase, the 128 to 127 glitch grew to 15.2 to 20.7 pV·s over the corners, and with the leading
@@ -96,15 +98,16 @@ The ladder driver's output inverters crossed near mid-supply, where both triode 
 pair are off at ss_cold. The out-switch current then left 95 ps after the register output fell
 but arrived 172 ps after it rose (the glitch deck at ss_cold with the switch currents saved). The
 output inverters now have 4 um pull-ups and 0.5 um pull-downs, so the gates cross at 0.78 to 0.84
-of vdda over the corners and one switch of each pair always conducts. The difference fell to
-47 ps, and the 128 to 127 glitch at ff_hot from 11.0 to 8.7 pV·s.
+of vdda over the corners in the same deck and one switch of each pair always conducts. The
+difference fell to 47 ps, and the 128 to 127 glitch at ff_hot from 11.0 to 8.7 pV·s (glitch
+bench).
 
 Segment skew over the corners
 -----------------------------
 
-The ladder current reaches the load through the out bus and its cascode, which adds 60 to 90 ps at
-ss_cold and 100 to 140 ps at ff_hot, while the gate delays at ss_cold are about twice those at
-ff_hot. No fixed delay in the ladder path suits both corners. Two more inverters in each ladder
+In the glitch bench the ladder current reaches the load through the out bus and its cascode,
+which adds 60 to 90 ps at ss_cold and 100 to 140 ps at ff_hot, while the gate delays at ss_cold are
+about twice those at ff_hot. No fixed delay in the ladder path suits both corners. Two more inverters in each ladder
 phase put the skew at ss_cold near zero (-57 and +1 ps) but at ff_hot to -70 and -73 ps, and the
 128 to 127 glitch there to 12.8 pV·s. The thermometer driver's turn-off paths (xm2, and xm3 with
 xm8) had been starved beyond what its crossing needs, which cost 70 ps at ss_cold and 4 ps at
@@ -131,8 +134,9 @@ ff_hot  8.13 pV·s      8.83 pV·s      -32 ps      +3 ps         40.0 mV
 The same bench in a scratch configuration of three crossings, outside the project, gave 5.94 and
 5.77 pV·s with skews of +31 and +86 ps at sf, 1.62 V, -40 C with high resistors, 7.82 and
 8.05 pV·s (-20 and +2 ps) at ff, 1.62 V, 85 C with low resistors, and 7.96 and 7.89 pV·s
-(-33 and +4 ps) at ff, 1.98 V, 85 C with high resistors. The full-scale step settles in 7.99 ns
-up and 3.53 ns down at ss_cold and in 5.55 and 3.94 ns at ss_hot, and power at tt is 7.35 mW.
+(-33 and +4 ps) at ff, 1.98 V, 85 C with high resistors. The step bench of the same tree gave
+7.99 ns up and 3.53 ns down at ss_cold and 5.55 and 3.94 ns at ss_hot, and the power bench 7.35 mW
+at tt.
 
 Midscale glitch with the drawn core
 -----------------------------------
@@ -171,7 +175,8 @@ A bus offset drives current through about three ladder arms' resistance whenever
 split between the buses, which includes every code from 1 to 31 in each segment, so the offset
 appears at the 0 to 1 step and at every carry, not only through the terminator's share. With
 140 ohm unit resistors the sensitivity was about 0.18 LSB/mV, and the 2.3 mV offset sigma of
-the boost amplifier put DNL at 0.12 to 0.82 LSB over the ten samples at the four corners. The
+the boost amplifier put DNL at 0.12 to 0.82 LSB over the ten samples at the four corners
+(linearity bench). The
 unit resistor was raised to 210 ohm and the bus level by 40 mV (DNL at tt 0.13 to 0.51), then
 to 300 ohm with vbc lowered so that unit 8's cascode keeps its margin (0.11 LSB/mV, but DNL at tt
 0.09 to 0.62 because the ten samples drew offsets of up to 4.8 mV), and the boost amplifier's input
@@ -183,9 +188,9 @@ Boost amplifier headroom at ss_cold
 -----------------------------------
 
 The first boost amplifier drove the out cascode gate from its folded-cascode output, whose pmos
-load had no cascode. At ss_cold and code 255 that gate sits at 1.51 V, 0.11 V under the supply, so
-the load ran in triode: the bus offset moved by 1.15 mV at every thermometer carry and every carry
-gained 0.24 LSB of DNL (finding R13 of the design review). A wider load does not help, because a
+load had no cascode. At ss_cold and code 255 that gate sat at 1.51 V, 0.11 V under the supply, so
+the load ran in triode: in the linearity bench the bus offset moved by 1.15 mV at every thermometer
+carry and every carry gained 0.24 LSB of DNL (finding R13 of the design review). A wider load does not help, because a
 pmos 0.1 V under the supply at -40 C keeps about 20 uS of output conductance at 30 uA even deep in
 weak inversion (a DC sweep of one device), which holds the stage gain near 40. A native out cascode
 (nfet_03v3_nvt) needs only 0.2 to 0.33 V of gate drive, but in a scratch copy its gate fell to
@@ -218,7 +223,7 @@ load, the pair ran 13 mV from triode at ff_hot and cancelled nothing. With the b
 gates carry the bus common mode against the well, so after a full-scale step the out bus charged
 them through 20 kohm and the out cascode for tens of nanoseconds, and settling_up at ss_cold grew
 from 8.2 to 10.5 ns. A pfet_01v8 pair, which matches twice as well, has no headroom at ss_cold,
-where its tail reached 1.61 V. The pair now has its body on its tail, so the bus common mode moves
+where its tail reached 1.61 V in the linearity bench. The pair now has its body on its tail, so the bus common mode moves
 no charge, and an 8 um channel that holds its tail 0.3 V above its drains at ff_hot. A wide nmos
 load keeps those drains low, and the trim pair is pmos so that it works with its gates anywhere
 from 0.3 to 0.7 V.
@@ -307,7 +312,8 @@ Single-size dummy in the model
 The planted fault tests/faults/single_size_dummy.patch draws the series dummy next to the ladder
 input at branch size. It was applied with `git apply` to a copy of this tree, the core was drawn
 again there with `make layout`, and `signoff sim signoff/withstanddac.toml model --corner tt
---samples 0` was run on it (nominal devices, core extracted, the other blocks as schematics). The
+--samples 0` was run on it (nominal devices, core extracted, the other blocks as schematics). That
+bench is now part of the linearity bench. The
 model read that dummy as 193.0 ohm against 104 to 105 ohm for the other three (103.0 ohm without
 the fault), and gave a worst DNL of 1.680 LSB against 1.679 LSB from the transistors. The same
 command on the tree without the fault gives 0.0122 LSB from the model and 0.0124 LSB from the
