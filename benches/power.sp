@@ -17,9 +17,13 @@ rd2 code_source d2_source 1
 rd1 code_source d1_source 1
 rd0 code_source d0_source 1
 
+* the logic current comes in spikes at the clock edges, which a 1 ns maximum step with the
+* default trtol read 1.3 % low. trtol=0.3 keeps it within 0.5 % of the 10 ps step.
+.option trtol=0.3
+
 .save i(vdda) i(vddd) v(vdda)
 .control
-tran 10p 310n
+tran 10p 310n 0 1n
 * ten periods after settling, the reference counted as drawn from the supply
 meas tran analog_current avg i(vdda) from = 110n to = 310n
 meas tran logic_current avg i(vddd) from = 110n to = 310n

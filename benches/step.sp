@@ -19,7 +19,8 @@ rd1 code_source d1_source 1
 rd0 code_source d0_source 1
 
 .control
-tran 10p 332n
+* a larger step moves the ringing after each edge toward the 0.5 LSB band
+tran 10p 332n 0 20p
 .include record.spice
 wrdata step.txt iload clk rst_n code
 .endc
