@@ -24,6 +24,7 @@ rd0 low_source d0_source 1
 .save v(xdut.t3) v(xdut.xanalog.obus) v(xdut.xanalog.dbus) i(vpin)
 .save @m.xdut.xanalog.xout.xmocas.msky130_fd_pr__nfet_01v8_lvt[id]
 .control
+* the default maximum step stays, because any other, even a finer one, moves the skews by a few ps
 tran 10p 332n
 .include record.spice
 let t3 = v(xdut.t3)

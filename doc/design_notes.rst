@@ -379,3 +379,274 @@ the linearity bench share. Against the deck before, every code's current moved b
 ss_cold with mismatch seed 3, and the supply and tempco records at tt and ss_cold by at most
 2e-13 A.
 
+
+Maximum time step of the clocked benches
+----------------------------------------
+
+A tran line without a maximum step steps at the smaller of its print step and a fiftieth of the run,
+so `tran 10p 332n` took 10 ps steps or less over the whole record although most of it is quiet. The
+step bench now takes a maximum step of 20 ps and the power bench 1 ns with `.option trtol=0.3`, and
+the glitch bench keeps the default. Each setting was held against the default step at tt and
+ss_cold, with settling times within 0.05 ns, errors at 5 ns within 0.01 LSB and every other figure
+within 1 %.
+
+The rows marked default and chosen come from
+`signoff sim signoff/withstanddac.toml BENCH --corner C` (schematic blocks, drawn core extracted),
+the default rows on the decks before this change (commit 8dd1de7, and e73c925 at ss_hot, with the
+same cells and clocked decks), and the chosen rows on the decks of this change. The other rows are
+copies of the deck that signoff wrote for the default run, with only the tran line and the trtol
+option changed, run directly with ngspice. CPU is the user and system time of the whole command.
+Other simulations shared the machine, and two runs of the same power deck, one of them also writing
+its record, took 79 s and 39 s, so CPU times are good to a factor of about two.
+
+The step down at tt undershoots to -0.44 LSB 2.55 ns after the edge, 0.06 LSB inside the 0.5 LSB
+band, and the undershoot deepens as the step grows. It reaches -0.46 LSB at 20 ps, -0.47 LSB at 25
+ps, -0.49 LSB at 30 ps and -0.51 LSB at 35 ps, where it leaves the band and the settling time jumps
+by 0.3 ns. A 5 ps step gives -0.43 LSB, so the default record is close to converged. With the edges
+aligned and the output within 2 LSB of its final value, the ringing at 20 ps stays within 0.10 LSB
+of the default record at tt and 0.12 LSB at ss_cold, and the edges move by at most 1 ps and 5 ps. At
+30 ps the figures still pass, but the ringing is 0.26 and 0.31 LSB off and the undershoot at tt is
+0.01 LSB from the band, so 20 ps is kept. At ss_hot, which the settling rows also judge, 20 ps gives
+3.112 ns up and 3.419 ns down against 3.108 and 3.398 ns. Almost everywhere in the record the
+maximum step, not the truncation error, sets the step. With a 100 ps maximum step a tighter
+truncation control met the figures only at trtol=0.1, which took longer than the 20 ps step and
+moved the edges by 4 to 5 ps.
+
+.. list-table:: Step bench
+   :header-rows: 1
+
+   * - Corner
+     - Maximum step
+     - Settle up
+     - Settle down
+     - Error at 5 ns, up
+     - Error at 5 ns, down
+     - CPU
+   * - tt
+     - 10 ps (default)
+     - 3.379 ns
+     - 2.293 ns
+     - 0.0005 LSB
+     - 0.0791 LSB
+     - 559 s
+   * - tt
+     - 20 ps (chosen)
+     - 3.382 ns
+     - 2.302 ns
+     - 0.0004 LSB
+     - 0.0795 LSB
+     - 352 s
+   * - tt
+     - 5 ps
+     - 3.377 ns
+     - 2.287 ns
+     - 0.0004 LSB
+     - 0.0789 LSB
+     - 1017 s
+   * - tt
+     - 30 ps
+     - 3.384 ns
+     - 2.314 ns
+     - 0.0004 LSB
+     - 0.0800 LSB
+     - 202 s
+   * - tt
+     - 35 ps
+     - 3.386 ns
+     - 2.605 ns
+     - 0.0006 LSB
+     - 0.0802 LSB
+     - 213 s
+   * - tt
+     - 100 ps
+     - 3.474 ns
+     - 2.874 ns
+     - 0.0076 LSB
+     - 0.0737 LSB
+     - 141 s
+   * - tt
+     - 100 ps, trtol=1
+     - 3.429 ns
+     - 2.671 ns
+     - 0.0080 LSB
+     - 0.0744 LSB
+     - 221 s
+   * - tt
+     - 100 ps, trtol=0.1
+     - 3.384 ns
+     - 2.295 ns
+     - 0.0052 LSB
+     - 0.0782 LSB
+     - 407 s
+   * - ss_cold
+     - 10 ps (default)
+     - 2.749 ns
+     - 2.847 ns
+     - 0.1009 LSB
+     - 0.0990 LSB
+     - 662 s
+   * - ss_cold
+     - 20 ps (chosen)
+     - 2.755 ns
+     - 2.862 ns
+     - 0.1008 LSB
+     - 0.0993 LSB
+     - 340 s
+   * - ss_cold
+     - 30 ps
+     - 2.756 ns
+     - 2.875 ns
+     - 0.1006 LSB
+     - 0.0994 LSB
+     - 235 s
+   * - ss_hot
+     - 10 ps (default)
+     - 3.108 ns
+     - 3.398 ns
+     - 0.0009 LSB
+     - 0.1233 LSB
+     - 633 s
+   * - ss_hot
+     - 20 ps (chosen)
+     - 3.112 ns
+     - 3.419 ns
+     - 0.0009 LSB
+     - 0.1233 LSB
+     - 336 s
+
+The power bench averages the supply currents over ten periods at code 255. The analog current is
+flat there and reads the same in every printed digit at every step tried. The logic current comes in
+spikes of about 160 fC at each clock edge. In the default record the 10 ps limit sets most steps
+through the spikes, and with a larger maximum step and the default trtol of 7 the truncation control
+lets those steps grow to 10 to 20 ps. The logic current then reads 0.96 to 1.29 % low at maximum
+steps from 50 ps to 1 ns, with no trend between them. With trtol=0.3 the steps through the spikes
+shrink and the logic current is 0.5 % low at tt and 0.2 % low at ss_cold. Above 1 ns the maximum
+step hardly matters, because the clock corners and the truncation control set nearly every step, and
+5 ns gave the same figures. The supply figure is the source's own voltage at every setting.
+
+.. list-table:: Power bench
+   :header-rows: 1
+
+   * - Corner
+     - Maximum step
+     - Analog current
+     - Logic current
+     - Power
+     - CPU
+   * - tt
+     - 10 ps (default)
+     - 4.3857 mA
+     - 15.951 uA
+     - 8.0130 mW
+     - 497 s
+   * - tt
+     - 1 ns, trtol=0.3 (chosen)
+     - 4.3857 mA
+     - 15.871 uA
+     - 8.0129 mW
+     - 199 s
+   * - tt
+     - 100 ps
+     - 4.3857 mA
+     - 15.798 uA
+     - 8.0127 mW
+     - 122 s
+   * - tt
+     - 1 ns
+     - 4.3857 mA
+     - 15.746 uA
+     - 8.0126 mW
+     - 39 to 79 s
+   * - tt
+     - 1 ns, trtol=1
+     - 4.3857 mA
+     - 15.833 uA
+     - 8.0128 mW
+     - 133 s
+   * - tt
+     - 5 ns, trtol=0.3
+     - 4.3857 mA
+     - 15.872 uA
+     - 8.0129 mW
+     - 184 s
+   * - ss_cold
+     - 10 ps (default)
+     - 4.3305 mA
+     - 13.506 uA
+     - 7.1184 mW
+     - 587 s
+   * - ss_cold
+     - 1 ns, trtol=0.3 (chosen)
+     - 4.3305 mA
+     - 13.479 uA
+     - 7.1183 mW
+     - 188 s
+
+No maximum step meets the tolerance on the glitch bench. Its skews are the time between the
+half-swing crossings of two segment currents. At ss_cold from 128 to 127 the thermometer current
+passes its half level on a shoulder where it moves by about 1 uA a picosecond, so the crossing moves
+with small changes of the waveform and with the spacing of the record. A 5 ps step moves the skews
+at tt by 1.0 and 1.7 ps, which is 4 % and 8 %, and at ss_cold the skews are 2.38 and -0.81 ps, where
+1 % is below 0.03 ps. The extractor run on every second point of the default record at ss_cold
+already gives -3.37 or -1.57 ps for the skew down, depending on which half is kept. At 20 ps the
+glitch areas also move by up to 1.2 % and the bus difference by 0.6 %.
+
+.. list-table:: Glitch bench
+   :header-rows: 1
+
+   * - Corner
+     - Maximum step
+     - 127 to 128
+     - 128 to 127
+     - Bus difference
+     - Skew up
+     - Skew down
+     - CPU
+   * - tt
+     - 10 ps (default, kept)
+     - 7.038 pV·s
+     - 9.680 pV·s
+     - 27.98 mV
+     - -26.52 ps
+     - -20.66 ps
+     - 558 s
+   * - tt
+     - 5 ps
+     - 6.995 pV·s
+     - 9.709 pV·s
+     - 27.99 mV
+     - -25.51 ps
+     - -18.97 ps
+     - 936 s
+   * - tt
+     - 20 ps
+     - 6.994 pV·s
+     - 9.792 pV·s
+     - 28.13 mV
+     - -26.07 ps
+     - -23.66 ps
+     - 316 s
+   * - tt
+     - 100 ps, trtol=1
+     - 7.156 pV·s
+     - 9.762 pV·s
+     - 28.02 mV
+     - -25.69 ps
+     - -20.16 ps
+     - 218 s
+   * - ss_cold
+     - 10 ps (default, kept)
+     - 6.147 pV·s
+     - 7.854 pV·s
+     - 24.57 mV
+     - 2.38 ps
+     - -0.81 ps
+     - 636 s
+   * - ss_cold
+     - 20 ps
+     - 6.193 pV·s
+     - 7.899 pV·s
+     - 24.61 mV
+     - 0.76 ps
+     - -4.05 ps
+     - 346 s
