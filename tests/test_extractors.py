@@ -259,18 +259,60 @@ def test_segment_skew_needs_both_currents_to_switch(tmp_path):
     assert done.returncode != 0 and "no column iladder" in done.stderr
 
 
-def test_function_error_and_full_scale():
-    found = transient.function_figures(read_table(CASES / "function_sequence.txt", transient.BENCHES["function"][0]))
+def function_table(path):
+    return read_table(path, transient.BENCHES["function"][0])
+
+
+def test_function_figures_of_the_whole_sequence():
+    found = transient.function_figures(function_table(CASES / "function_sequence.txt"))
     assert found["error_lsb"] == pytest.approx(0.4, abs=1e-3)
     assert found["full_scale_ma"] == pytest.approx(2.0, rel=1e-4)
-    assert found["samples"] == 9
-    assert found["powerup_ns"] == 0
-
-
-def test_function_powerup_time():
-    found = transient.function_figures(read_table(CASES / "function_powerup.txt", transient.BENCHES["function"][0]))
-    assert found["powerup_ns"] == pytest.approx(8, abs=0.3)
     assert found["zero_scale_ma"] == pytest.approx(0.25, rel=1e-4)
+    assert found["samples"] == 24
+
+
+def test_powerup_is_judged_at_the_split_code_against_its_settled_value():
+    # settled 0.4 LSB under the line, so a band around the ideal 128 or around zero scale gives another time
+    found = transient.function_figures(function_table(CASES / "function_sequence.txt"))
+    assert found["powerup_ns"] == pytest.approx(50 + 20 * math.log(6), abs=0.3)
+
+
+def test_function_command_prints_figures():
+    done = run("transient", "function", CASES / "function_sequence.txt")
+    assert done.returncode == 0
+    assert printed(done.stdout) == pytest.approx({"error_lsb": 0.4, "full_scale_ma": 2.0, "zero_scale_ma": 0.25,
+                                                  "powerup_ns": 85.835, "samples": 24}, rel=1e-3)
+
+
+@pytest.mark.parametrize("stop_ns", [95, 400, 788])
+def test_function_record_cut_short_fails(stop_ns):
+    table = function_table(CASES / "function_sequence.txt")
+    kept = table["scale"] <= stop_ns * 1e-9
+    with pytest.raises(RecordError, match="stops after"):
+        transient.function_figures({name: values[kept] for name, values in table.items()})
+
+
+def test_function_command_fails_on_a_cut_record(tmp_path):
+    lines = (CASES / "function_sequence.txt").read_text().splitlines()
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(lines[: len(lines) // 3]) + "\n")
+    done = run("transient", "function", cut)
+    assert done.returncode != 0 and "stops after" in done.stderr
+
+
+def test_function_code_held_two_periods_fails():
+    with pytest.raises(RecordError, match="code 127 is held 2 periods"):
+        transient.function_figures(function_table(CASES / "function_short_hold.txt"))
+
+
+def test_function_needs_a_settled_powerup_code():
+    with pytest.raises(RecordError, match="power-up code moves by 0.38"):
+        transient.function_figures(function_table(CASES / "function_unsettled.txt"))
+
+
+def test_function_needs_the_powerup_code_first():
+    with pytest.raises(RecordError, match="first code out of reset is 0"):
+        transient.function_figures(function_table(CASES / "step_exponential.txt"))
 
 
 def test_truncated_clocked_record_fails(tmp_path):

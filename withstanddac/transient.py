@@ -14,6 +14,13 @@ GLITCH_WINDOW = 10e-9
 EARLY = 5e-9
 SEGMENT_SWING = 100e-6
 
+# function bench sequence
+POWERUP_CODE = 128
+SEQUENCE = (0, 255, 127, 128, 31, 32, 15, 16)
+HOLD = 3
+DRIFT_PERIODS = 5
+SETTLED_DRIFT = 0.05
+
 
 def clock_edges(time, clock):
     """Times of the rising 50 % crossings of the clock."""
@@ -42,29 +49,69 @@ def periods(table):
     return held
 
 
+def runs(held):
+    """[code, periods, first edge] for each run of one code in the held periods."""
+    found = []
+    for edge, _, code in held:
+        if found and found[-1][0] == code:
+            found[-1][1] += 1
+        else:
+            found.append([code, 1, edge])
+    return found
+
+
+def split_sequence(held):
+    """The periods of the power-up code, and those of the code sequence after it, checked against the deck's."""
+    if held[0][2] != POWERUP_CODE:
+        raise RecordError(f"the first code out of reset is {held[0][2]}, where the bench powers up at code {POWERUP_CODE}")
+    end = next((index for index, (_, _, code) in enumerate(held) if code != POWERUP_CODE), len(held))
+    powerup, sequence = held[:end], held[end:]
+    found = runs(sequence)
+    expected = " ".join(map(str, SEQUENCE))
+    for index, code in enumerate(SEQUENCE):
+        if index >= len(found):
+            raise RecordError(f"the record stops after {len(sequence)} of the {len(SEQUENCE) * HOLD} periods of the sequence {expected}")
+        held_code, length, edge = found[index]
+        if held_code != code:
+            raise RecordError(f"code {held_code} at the edge at {edge:.4g} s, where the sequence {expected} holds code {code}")
+        if length != HOLD:
+            if index == len(found) - 1 and length < HOLD:
+                raise RecordError(f"the record stops after {len(sequence)} of the {len(SEQUENCE) * HOLD} periods of the sequence {expected}")
+            raise RecordError(f"code {code} is held {length} periods from the edge at {edge:.4g} s, where each code is held {HOLD}")
+    if len(found) > len(SEQUENCE):
+        raise RecordError(f"code {found[len(SEQUENCE)][0]} at the edge at {found[len(SEQUENCE)][2]:.4g} s follows the end of the sequence")
+    return powerup, sequence
+
+
 def function_figures(table):
-    samples = [(code, window_mean(table["scale"], table["iload"], stop - SETTLED, stop)) for _, stop, code in periods(table)]
-    for end in (0, 255):
-        if end not in [code for code, _ in samples]:
-            raise RecordError(f"the sequence never holds code {end}")
-    zero = np.mean([current for code, current in samples if code == 0])
-    full = np.mean([current for code, current in samples if code == 255])
+    powerup, sequence = split_sequence(periods(table))
+    time, current = table["scale"], table["iload"]
+    samples = [(code, window_mean(time, current, stop - SETTLED, stop)) for _, stop, code in sequence]
+    zero = np.mean([value for code, value in samples if code == 0])
+    full = np.mean([value for code, value in samples if code == 255])
     lsb = (full - zero) / 255
     if not lsb > 0:
         raise RecordError("full scale is not above zero scale")
-    errors = [abs(current - zero - code * lsb) / lsb for code, current in samples]
+    errors = [abs(value - zero - code * lsb) / lsb for code, value in samples]
     return {"error_lsb": max(errors), "full_scale_ma": 256 * lsb * 1e3, "zero_scale_ma": zero * 1e3,
-            "powerup_ns": powerup_time(table, zero) * 1e9, "samples": len(samples)}
+            "powerup_ns": powerup_time(table, powerup) * 1e9, "samples": len(samples)}
 
 
-def powerup_time(table, zero):
-    """Time from the start of the supply ramp (time 0) to the last exit of the output current from
-    zero scale +- 0.5 LSB, before the first edge that captures a code other than 0."""
-    first = next((edge for edge, _, code in periods(table) if code != 0), None)
-    if first is None:
-        raise RecordError("the sequence never leaves code 0")
-    start = max(0.0, float(table["scale"][0]))
-    return start + settling_time(table["scale"], table["iload"], start, first, zero, LSB / 2)
+def powerup_time(table, powerup):
+    """Time from the start of the supply ramp (time 0) to the last exit of the output current from +- 0.5 LSB of its
+    settled value at the power-up code, taken at the end of that code's hold."""
+    time, current = table["scale"], table["iload"]
+    if len(powerup) <= DRIFT_PERIODS:
+        raise RecordError(f"the power-up code is held {len(powerup)} periods out of reset, too few to show it settled")
+    stop = powerup[-1][1]
+    final = window_mean(time, current, stop - SETTLED, stop)
+    earlier = powerup[-1 - DRIFT_PERIODS][1]
+    drift = abs(final - window_mean(time, current, earlier - SETTLED, earlier)) / LSB
+    if drift > SETTLED_DRIFT:
+        raise RecordError(f"the power-up code moves by {drift:.3g} LSB over the last {DRIFT_PERIODS} periods of its hold, "
+                          "so its settled value is not known")
+    start = max(0.0, float(time[0]))
+    return start + settling_time(time, current, start, stop, final, LSB / 2)
 
 
 def transitions(held, first, second):

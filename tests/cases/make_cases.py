@@ -204,28 +204,29 @@ def main():
         record.update(segment_currents(record["time"], (1.9e-9, 1.8e-9), (1.6e-9, 1.75e-9)))
         write(name, record, note + "; skew +100 ps up and -150 ps down")
 
-    # function: each sample off the endpoint line by a known amount
-    codes = [0, 0, 255, 255, 127, 127, 128, 31, 32]
-    errors = {127: 0.25, 128: -0.4, 31: 0.1}
+    # function: code 128 from reset, at zero scale until 50 ns and then rising to its settled value with a time
+    # constant tau, then the sequence 0 255 127 128 31 32 15 16, each sample off the endpoint line by a known amount
+    sequence = [0, 255, 127, 128, 31, 32, 15, 16]
+    errors = {127: 0.25, 128: -0.4, 31: 0.1, 32: -0.2, 15: 0.3, 16: -0.1}
 
-    def staircase_response(time):
-        current = np.full_like(time, ZERO)
-        for index, code in enumerate(codes):
-            current[time >= edge(index) + 1e-9] = ZERO + (code + errors.get(code, 0)) * LSB
-        return current
+    def function_record(powerup_periods, tau, holds):
+        codes = [128] * powerup_periods + [code for code, hold in zip(sequence, holds) for _ in range(hold)]
+        settled = ZERO + (128 + errors[128]) * LSB
 
-    write("function_sequence.txt", clocked(codes, staircase_response, ()), "worst error 0.4 LSB at code 128, full scale 2.0 mA")
+        def response(time):
+            current = np.where(time < 50e-9, ZERO * np.minimum(time / 20e-9, 1), settled - 3 * LSB * np.exp(-(time - 50e-9) / tau))
+            for index in range(powerup_periods, len(codes)):
+                current[time >= edge(index) + 1e-9] = ZERO + (codes[index] + errors.get(codes[index], 0)) * LSB
+            return current
 
-    # function: the output reaches zero scale 8 ns after the supply starts
-    powerup_codes = [0, 0, 0, 255, 255, 0]
+        return clocked(codes, response, ())
 
-    def powerup_response(time):
-        current = np.full_like(time, ZERO)
-        for index, code in enumerate(powerup_codes):
-            current[time >= edge(index) + 1e-9] = ZERO + code * LSB
-        return np.where(time >= 8e-9, current, ZERO * time / 8e-9 / 2)
-
-    write("function_powerup.txt", clocked(powerup_codes, powerup_response, ()), "zero scale reached at 8 ns")
+    write("function_sequence.txt", function_record(15, 20e-9, [3] * 8),
+          "power-up at code 128 within 0.5 LSB after 50 + 20 ln 6 = 85.835 ns; worst error 0.4 LSB at code 128, "
+          "full scale 2.0 mA, zero scale 0.25 mA, 24 samples")
+    write("function_unsettled.txt", function_record(15, 100e-9, [3] * 8),
+          "the same with a time constant of 100 ns, still moving by 0.38 LSB over the last 5 periods of code 128")
+    write("function_short_hold.txt", function_record(15, 20e-9, [3, 3, 2, 3, 3, 3, 3, 3]), "the same with code 127 held two periods")
 
     # supply and temperature
     vdd = np.array([1.62, 1.71, 1.80, 1.89, 1.98])
