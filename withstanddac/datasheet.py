@@ -37,7 +37,8 @@ PARAMETERS = [
     ("SFDR", "sfdr_stretch", "1 MHz full-scale sine at 50 MS/s", "dBc", "model"),
     ("Output current noise density", ("linearity", "noise_pa_rthz"), "mid-scale, 1 MHz", "pA/√Hz", "estimate"),
     ("Power", "power", "code 255, 50 MHz clock, output current included, tt only", "mW", "converter"),
-    ("Power-up time", ("function", "powerup_ns"), "supply ramp start to zero scale within 0.5 LSB", "ns", "converter"),
+    ("Power-up time", "startup", "supply ramp start to code 128 within 0.5 LSB of its settled value, rst_n released at 100 ns", "ns",
+     "converter"),
     ("Boost loop phase margin", "phase_margin", "codes 0 and 255", "deg", "converter"),
     ("Model DNL against transistors", "model_agreement", "same mismatch draw, 10 samples a corner", "LSB", "model"),
 ]
@@ -283,7 +284,11 @@ noise analysis and its devices are silent in transient.
 {characteristics}
 Zero scale is the 750 uA standing sink of the out bus, 37.5 % of full scale, which the VCSEL driver must
 count in its modulation range. The power-up time runs from the start of a 100 ns supply ramp, with the
-reference rising alongside and reset held low, until the output has settled to its zero-scale current.
+reference rising alongside, until the output at code 128 is within 0.5 LSB of its settled value. Code 128
+splits the ladder, so the time includes the start of the bias, of the boost amplifier's loop and of its
+offset servo, which starts from zero correction. In the bench rst_n is held low until the end of the ramp
+and code 128 is applied throughout, so the output registers capture it on the third rising clock edge
+after the release.
 
 .. figure:: transfer.png
 
@@ -342,8 +347,11 @@ has settled 10 ns after it (half the period), and to deliver its outputs to the 
 3 ns of the edge, at the slow and fast corners with a 5 % derate (flow/dac_logic.sdc). rst_n low forces
 code 0 at once, without a clock. Its release is
 taken up by a two-register synchroniser, so the output registers leave reset on the second rising
-edge after rst_n rises and the first code is captured on the edge after that. Hold rst_n low through
-the supply ramp.
+edge after rst_n rises and the first code is captured on the edge after that. rst_n must be held low
+from the start of the supply ramp until vdda and vddd have reached 1.62 V, and the clock may run
+throughout. No longer hold is needed for the analog part, because the power-up time counts its
+start from the supply ramp whatever the code. Codes captured earlier than the power-up time are
+converted, but not yet to 0.5 LSB.
 
 Ladder dummy switches
 ---------------------
