@@ -650,3 +650,86 @@ glitch areas also move by up to 1.2 % and the bus difference by 0.6 %.
      - 0.76 ps
      - -4.05 ps
      - 346 s
+
+Power-up at a split code
+------------------------
+
+The function bench first judged power-up at code 0, where the out bus carries only its standing
+sink, so neither the boost loop nor the offset servo showed in the figure. The bench now applies
+code 128 from the start of the supply ramp and releases rst_n at 100 ns, the end of the ramp, so the
+output registers capture code 128 at 150 ns. The code is held until the edge at 1210 ns and is
+followed by the sequence 0 255 127 128 31 32 15 16, each code held three periods. powerup_ns is the
+time from the start of the ramp to the output's last exit from 0.5 LSB of its mean over the last
+2 ns of the hold. The extractor refuses a record that does not start at code 128 out of reset, that
+holds a code of the sequence for other than three periods or out of order, that stops early, or
+whose code 128 still moves by more than 0.05 LSB over the last five periods of its hold.
+
+The bias starts near 260 ns at tt and 360 ns at ss_cold, and the output overshoots to about 2.5 mA
+as the loop takes over. The overshoot decays into the band at 545 ns at tt and 608 ns at ss_cold,
+where the output then dips to 0.43 LSB under its settled value at 686 ns before the servo brings it
+back. A copy of the deck that holds code 128 until 4 us, run directly with ngspice on the netlist
+that `signoff sim` wrote at tt and ss_cold with a 200 ps maximum step, shows how settled the
+reference at 1210 ns is. The bus difference is within 3 uV of zero from 1.5 us on, but vbc and the
+iref pin still creep up by 16 to 22 uV and about 8 uV between 1.5 and 4 us with a time constant near
+1 us, which leaves the output at 1210 ns 0.034 to 0.036 LSB under its value at 4 us. That is less
+than a tenth of the band, and the dip at ss_cold stays inside the band against either reference.
+
+The tran line had left its maximum step at the default, 20 ps. Every figure of the deck was compared
+at larger maximum steps with `signoff sim signoff/withstanddac.toml function --corner CORNER`,
+schematic blocks with the drawn core extracted, the deck differing only in the fourth argument of
+tran. Full scale (2.00306 mA at tt, 1.99883 mA at ss_cold) and zero scale (0.749944 and 0.752085 mA)
+agree to 1.5 nA at every step. The sample difference below is the largest over the 24 settled
+samples and the power-up reference, and the waveform difference is the largest from 50 ns before the
+power-up time to the end, leaving out the first 10 ns after each clock edge. CPU time is user and
+system time of the command, which varies by up to 30 % with the load of the machine.
+
+======= ============ ========== ============ ============ ============ ==========
+Corner  Maximum step error_lsb  powerup_ns   Samples      Waveform     CPU
+======= ============ ========== ============ ============ ============ ==========
+tt      20 ps        0.03938    544.63       reference    reference    1472 s
+tt      200 ps       0.03939    544.47       0.0000 LSB   0.0100 LSB   441 s
+tt      500 ps       0.03945    544.59       0.0000 LSB   0.0026 LSB   400 s
+tt      1 ns         0.03959    544.55       0.0003 LSB   0.0052 LSB   346 s
+tt      2 ns         0.03988    544.49       0.0007 LSB   0.0080 LSB   364 s
+tt      5 ns         0.04009    544.41       0.0010 LSB   0.0114 LSB   352 s
+ss_cold 20 ps        0.11627    607.62       reference    reference    1543 s
+ss_cold 200 ps       0.11627    607.56       0.0001 LSB   0.0067 LSB   443 s
+ss_cold 500 ps       0.11628    607.63       0.0001 LSB   0.0021 LSB   402 s
+ss_cold 1 ns         0.11631    607.61       0.0004 LSB   0.0018 LSB   352 s
+ss_cold 2 ns         0.11638    607.58       0.0012 LSB   0.0039 LSB   383 s
+======= ============ ========== ============ ============ ============ ==========
+
+The deck uses 1 ns. It is the largest of the steps tried that keeps every figure within 1 % of the
+default step at both corners (error_lsb is 0.53 % high at tt), and larger steps save no time,
+because the clock edges set the step for most of the run. At 2 ns error_lsb at tt is 1.27 % high.
+From 500 ps up the waveforms differ by up to 0.08 LSB 5 ns after the full-scale step, where the
+function bench takes no sample, so the step suits this bench and not the step bench.
+
+The final deck gives the figures below at the four corners with `signoff sim
+signoff/withstanddac.toml function --corner CORNER`, schematic blocks with the drawn core extracted,
+and meets the function, full_scale and startup rows at each.
+
+======= ========== ============= ============= ========== ==========
+Corner  error_lsb  full_scale_ma zero_scale_ma powerup_ns CPU
+======= ========== ============= ============= ========== ==========
+tt      0.0396     2.0031        0.7499        544.6      411 s
+ss_cold 0.1163     1.9988        0.7521        607.6      453 s
+ss_hot  0.0627     1.9983        0.7510        623.2      360 s
+ff_hot  0.0590     2.0060        0.7482        522.9      343 s
+======= ========== ============= ============= ========== ==========
+
+With three mismatch samples at ss_cold, `signoff sim -j 3 signoff/withstanddac.toml function
+--corner ss_cold --samples 3`, schematic blocks with the drawn core extracted, the first codes after reset
+are right in every sample. The settled error of the sequence stays under 0.2 LSB, and code 128 moves
+by 0.006 LSB over the last 100 ns of its hold. The power-up time hardly changes, because it is set
+by the decay of the start-up overshoot, which the mismatch barely moves. The four runs took 1759 CPU
+seconds.
+
+=========== ========== ============= ============= ==========
+Run         error_lsb  full_scale_ma zero_scale_ma powerup_ns
+=========== ========== ============= ============= ==========
+nominal     0.1163     1.9988        0.7521        607.6
+sample 1    0.1955     2.0101        0.7541        606.7
+sample 2    0.1770     1.9961        0.7496        607.8
+sample 3    0.1842     1.9967        0.7509        608.9
+=========== ========== ============= ============= ==========
