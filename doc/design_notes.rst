@@ -303,7 +303,7 @@ same decks then gave 0.001 LSB at that step. At ss_cold, where the switches have
 gate overdrive and 360 ohm, a resistance taken as linear in the bus was still 1 to 3 ohm off at
 codes 16 and 240 (operating points added to the blocks deck for the purpose, sample 2), and the
 model bench's largest step difference was 0.0082 LSB. The fit is now of the conductance, which a
-triode channel has linear in its gate drive. The model bench then gives at most 0.0024 LSB at any
+triode channel has linear in its gate drive. The model bench of that time then gave at most 0.0024 LSB at any
 step at ss_cold (two samples) and 0.0012 LSB at tt (ten samples).
 
 Single-size dummy in the model

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by hand arithmetic on the kit's model cards,
-and a second time later from the plan and the specification alone. Each finding below was worked as
+a second time later from the plan and the specification alone, and a third time on the converter as
+built, run again from a clean clone with its extractors and documents read for figures that could
+pass on bad input (R19 to R25). Each finding below was worked as
 a concrete failing case. The plan was fixed as shown and no limit of the specification was eased.
 The last column names the run that covers the finding; where that part is not built yet, the case
 stands in the pending list of signoff/pending.
@@ -171,3 +173,55 @@ stands in the pending list of signoff/pending.
        outputs leave reset on the second rising edge after rst_n rises.
      - logic bench (reset asserted and released between edges, a pulse shorter than a period),
        logic_reset, and the flow bench, whose setup and hold slack include recovery and removal
+   * - R19
+     - major
+     - CI's cost. `.ci/run` took 67.6 min of wall time on 8 cores and 472 CPU-minutes, about 236 min
+       on a 2-core machine. Under ngbehavior=hsa every code of a DC sweep goes through a full gmin
+       stepping, the model bench repeated the linearity sweep at all 40 corner-samples, and the
+       clocked transients stepped at 10 to 20 ps over their whole records.
+     - The linearity bench sweeps every code once a corner and sample and measures the model in the
+       same draw, so the dnl, inl and model rows read one sweep. The DC solves skip the plain first
+       attempt and take finer gmin steps, which halves their iterations with every current within
+       1e-10 A (Design notes, Cost of the static sweep). Every clocked bench carries a maximum step
+       that leaves its figures within 1 % (Design notes, Maximum time step of the clocked benches).
+       .ci/run on b3a094b then took 43.8 min and 243 CPU-minutes, still over the aim, which stands
+       in signoff/pending with the benches that hold it.
+     - .ci/run on a clean clone, its wall time and CPU-minutes by bench in the README
+   * - R20
+     - major
+     - function_figures accepted a record that stopped early. The function record cut at 95 ns gave
+       an error of 7e-15 LSB from 4 samples, against 0.40 LSB from the whole record.
+     - The extractor requires the deck's whole sequence, each code held three periods, and fails
+       otherwise.
+     - tests/test_extractors.py, on a cut record and on a code held too briefly
+   * - R21
+     - major
+     - step_figures passed a record whose output never moved, giving 0 ns for both settling rows.
+     - Each step must move the output by at least 240 LSB before its settling is measured.
+     - tests/test_extractors.py, on tests/cases/step_flat.txt
+   * - R22
+     - minor
+     - ratio_drift read only 7 of the tempco sweep's 26 temperatures, so a 1.5 % excursion at 10 C
+       read as 0.0 %.
+     - The spread is taken over every point from -40 to 85 C, and -40, 25 and 85 C must be present.
+     - tests/test_extractors.py, on tests/cases/tempco_excursion_code255.txt (2.007 %)
+   * - R24
+     - minor
+     - powerup_ns was taken at code 0, where the out bus carries only its standing sink, so neither
+       the boost loop nor the offset servo showed in it. The servo starts from zero correction
+       against a fast-path offset of about 4 mV sigma, about 0.44 LSB a sigma at a code that splits
+       the ladder.
+     - The function bench presents code 128 from the supply ramp on and takes power-up at that code,
+       judged by the startup row (at most 1000 ns). The datasheet states the reset hold.
+     - startup row at every corner; the function bench at ss_cold with three mismatch samples,
+       outside CI (Design notes, Power-up at a split code)
+   * - R25
+     - minor
+     - The glitch extractor was tested only in the order where the up transition is larger,
+       read_values skipped a row with an empty value without a word, the README printed its
+       repository table twice, and several figures in the design notes named no run.
+     - Tests in both orders, a failure in place of the skip, one repository table, and every figure
+       in the design notes with its run.
+     - tests/test_extractors.py and tests/test_datasheet.py; the README and design notes as they
+       stand
+

@@ -35,35 +35,36 @@ a buf_8 so that the switch drivers see sharp edges of equal delay in both direct
 ## Results
 
 The figures below are printed in spec/table.md by `signoff run signoff/withstanddac.toml`
-(signoff 1.6c), run by .ci/run on a clean clone of commit 2acdd95 on 2026-12-25 (63 min 10 s of wall
-time for both configurations), at tt, ss_cold, ss_hot and ff_hot with ten mismatch samples where a
-row has them. The drawn core (unit cells, ladder and switch pairs) is simulated as extracted from
-its layout, with capacitance only, and the other blocks (bias, drivers, boost amplifier, output
-stage and the logic's routed cells) as schematics with estimated wire loads; signoff's status
-column says "on the schematic" because those blocks are not drawn. The model rows are the model's
-figures against the transistors of the same runs. The verdict of that run is SIGNOFF PASS: every
-binding row is met and every planted fault is caught. Two stretch rows are missed at one ss_cold
-sample each, INL (0.534 against 0.5 LSB) and SFDR (54.90 against 55 dBc); an exact 8-bit converter
-sampled 50 times a period gives 55.83 dBc, so the SFDR stretch row leaves the converter 0.83 dB.
-doc/datasheet.rst is generated from this run by `make datasheet`.
+(signoff 1.6c), run by .ci/run on a clean clone of commit b3a094b on 2026-12-26, at tt, ss_cold,
+ss_hot and ff_hot with ten mismatch samples where a row has them. The drawn core (unit cells,
+ladder and switch pairs) is simulated as extracted from its layout, with capacitance only, and the
+other blocks (bias, drivers, boost amplifier, output stage and the logic's routed cells) as
+schematics with estimated wire loads; signoff's status column says "on the schematic" because
+those blocks are not drawn. The model rows are the model's figures against the transistors of the
+same runs. The verdict of that run is SIGNOFF PASS: every binding row is met and every planted
+fault is caught. Two stretch rows are missed at one ss_cold sample each, INL (0.534 against
+0.5 LSB) and SFDR (54.90 against 55 dBc); an exact 8-bit converter sampled 50 times a period gives
+55.83 dBc, so the SFDR stretch row leaves the converter 0.83 dB. doc/datasheet.rst is generated
+from this run by `make datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Clocked code sequence, settled error from the endpoint line, typical | at most 1 | 0.040181 | LSB | tt | 0.040181 | 0.040181 | met on the schematic |
-| Clocked code sequence, settled error from the endpoint line | at most 1 | 0.12422 | LSB | ss_cold | 0.040181 | 0.12422 | met on the schematic |
-| Full-scale current, 256 endpoint LSBs | at least 1.9, at most 2.1 | 2.0058 | mA | ff_hot | 1.9976 | 2.0058 | met on the schematic |
+| Clocked code sequence, settled error from the endpoint line, typical | at most 1 | 0.039598 | LSB | tt | 0.039598 | 0.039598 | met on the schematic |
+| Clocked code sequence, settled error from the endpoint line | at most 1 | 0.11631 | LSB | ss_cold | 0.039598 | 0.11631 | met on the schematic |
+| Full-scale current, 256 endpoint LSBs | at least 1.9, at most 2.1 | 2.006 | mA | ff_hot | 1.9983 | 2.006 | met on the schematic |
 | DNL over all 255 code steps, with mismatch | at most 0.5 | 0.40662 | LSB | ss_cold sample 9 | 0.064484 | 0.40662 | met on the schematic |
 | INL against the endpoint line, with mismatch | at most 1 | 0.53376 | LSB | ss_cold sample 10 | 0.1025 | 0.53376 | met on the schematic |
 | INL against the endpoint line, with mismatch (stretch) | at most 0.5 | 0.53376 | LSB | ss_cold sample 10 | 0.1025 | 0.53376 | missed on the schematic (stretch) |
 | Full-scale current shift over 1.62 to 1.98 V | at most 0.5 | 0.11098 | LSB | ff_hot temp=85 | 0.052066 | 0.11098 | met on the schematic |
 | Full-scale to reference current ratio drift, -40 to 85 C | at most 1 | 0.21105 | % | ff_hot | 0.041642 | 0.21105 | met on the schematic |
-| Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 3.1084 | ns | ss_hot | 2.7507 | 3.1084 | met on the schematic |
-| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 3.3988 | ns | ss_hot | 2.8469 | 3.3988 | met on the schematic |
-| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 12.181 | pV·s | ff_hot | 7.867 | 12.181 | met on the schematic |
-| Power at code 255 with the 50 MHz clock running, output current included | at most 9 | 8.013 | mW | tt | 8.013 | 8.013 | met on the schematic |
-| Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 60.163 | deg | ff_hot | 60.163 | 76.805 | met on the schematic |
-| Model worst DNL against the transistors, same mismatch draw | at most 0.15 | 0.0026831 | LSB | ss_cold sample 4 | 8.5816e-05 | 0.0026831 | met on the schematic |
-| SFDR, 1 MHz sine at 50 MS/s, from the model (stretch) | at least 55 | 54.901 | dBc | ss_cold sample 9 | 54.901 | 56.434 | missed on the schematic (stretch) |
+| Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 3.11 | ns | ss_hot | 2.7553 | 3.11 | met on the schematic |
+| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 3.4198 | ns | ss_hot | 2.8616 | 3.4198 | met on the schematic |
+| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 12.223 | pV·s | ff_hot | 7.8614 | 12.223 | met on the schematic |
+| Power at code 255 with the 50 MHz clock running, output current included | at most 9 | 8.0129 | mW | tt | 8.0129 | 8.0129 | met on the schematic |
+| Power-up, from the start of the supply ramp until a code that splits the ladder is within 0.5 LSB | at most 1000 | 623.17 | ns | ss_hot | 522.92 | 623.17 | met on the schematic |
+| Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 60.143 | deg | ff_hot | 60.143 | 76.796 | met on the schematic |
+| Model worst DNL against the transistors, same mismatch draw | at most 0.15 | 0.0026831 | LSB | ss_cold sample 4 | 8.5854e-05 | 0.0026831 | met on the schematic |
+| SFDR, 1 MHz sine at 50 MS/s, from the model (stretch) | at least 55 | 54.902 | dBc | ss_cold sample 9 | 54.902 | 56.434 | missed on the schematic (stretch) |
 | Self-checking RTL bench against the reference model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Routing and DRC violations from the stock OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
@@ -75,24 +76,54 @@ bus's 750 uA standing sink, which flows into iout at every code.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Zero-scale current, zero_scale_ma (mA) | 0.7499 | 0.7519 | 0.7509 | 0.7482 | function |
-| Power-up time from the supply ramp to zero scale within 0.5 LSB, powerup_ns (ns) | 508 | 580 | 581 | 485 | function |
+| Zero-scale current, zero_scale_ma (mA) | 0.7499 | 0.7521 | 0.7510 | 0.7482 | function |
 | Worst bus offset change across a thermometer carry, carry_offset_mv (mV) | 0.0012 | 0.0017 | 0.0031 | 0.035 | linearity |
 | Bus offset at code 128 over ten samples, standard deviation (mV) | 0.43 | 0.43 | 0.42 | 0.44 | linearity |
 | Low-frequency loop gain, worse of codes 0 and 255, loop_gain_db (dB) | 81.9 | 80.6 | 70.0 | 79.7 | loop |
-| Error 5 ns after the clock edge, worse step, error_5ns_lsb (LSB) | | 0.100 | 0.123 | | step |
-| Skew of the thermometer current after the ladder current, 127 to 128 and back, skew_up_ps and skew_down_ps (ps) | -26, -20 | +2, -1 | -13, -18 | -27, -21 | glitch |
-| Output current noise density at 1 MHz, code 128, ten samples, noise_pa_rthz (pA/√Hz, .noise estimate) | 195 to 199 | 190 to 194 | 196 to 199 | 199 to 202 | model |
+| Error 5 ns after the clock edge, worse step, error_5ns_lsb (LSB) | | 0.101 | 0.123 | | step |
+| Skew of the thermometer current after the ladder current, 127 to 128 and back, skew_up_ps and skew_down_ps (ps) | -26, -20 | +2, -1 | -13, -18 | -27, -22 | glitch |
+| Output current noise density at 1 MHz, code 128, ten samples, noise_pa_rthz (pA/√Hz, .noise estimate) | 195 to 199 | 190 to 194 | 196 to 199 | 199 to 202 | linearity |
 
-The settling figures rose by about 0.25 ns from the run before, when the benches began to simulate
-the routed netlist of the logic, whose clock tree and input buffers add delay from the clock pin.
-The core configuration's run (`signoff run signoff/core.toml`, same CI run) gave SIGNOFF PASS with
-core_dnl at most 0.263 LSB (ss_cold) and its three faults caught; the configuration of the
-converter caught the decoder fault.
+Power-up is now taken at code 128, which splits the ladder, so it includes the start of the boost
+loop and the offset servo; the function bench presents that code from the start of the supply ramp
+and releases rst_n at 100 ns (Design notes, Power-up at a split code). The core configuration's run
+(`signoff run signoff/core.toml`, same CI run) gave SIGNOFF PASS with core_dnl at most 0.263 LSB
+(ss_cold) and its three faults caught; the configuration of the converter caught the decoder
+fault.
+
+## Cost of CI
+
+.ci/run on a clean clone of b3a094b, with HOME an empty folder and CI=true, took 43 min 50 s of
+wall time on 8 cores and 243 CPU-minutes (user and system time of the whole run, /usr/bin/time -v),
+against 67.6 min and 472 CPU-minutes before, and against the aim of 30 min and 150 CPU-minutes,
+which it misses (signoff/pending). For the first quarter of an hour two or three other simulations
+ran on the machine beside it. The minutes by bench below are the run folders' file times (from the
+deck written to the log's last line), summed over the runs; with eight simulations on eight cores
+an ngspice run takes about twice the CPU time that it takes alone, and the linearity bench's own
+count of ngspice CPU time is 122 of its 151 minutes.
+
+| Bench | Runs | Minutes | Each |
+|---|---|---|---|
+| linearity (withstanddac), sweep and model | 40 | 151 | 3.8 |
+| glitch | 4 | 46 | 11.4 |
+| function | 4 | 38 | 9.4 |
+| linearity (core), with its two faults | 12 | 21 | 1.7 |
+| step | 2 | 14 | 6.9 |
+| power | 1 | 3.5 | 3.5 |
+| tempco, supply, flow, loop, logic, decoder fault | 23 | 4.4 | |
+
+The static sweep is held by ngspice's HSPICE compatibility (ngbehavior=hsa, which signoff sets),
+under which every one of the 256 codes is solved from scratch by gmin stepping at about 285 Newton
+iterations (Design notes, Cost of the static sweep), and 52 sweeps run in CI: ten samples at four
+corners, and the core's four corners with each of its two circuit faults. The glitch bench keeps the
+default maximum step, because no larger one leaves its skews within 1 % (Design notes, Maximum time
+step of the clocked benches).
 
 The crossings of the specification's ranges that the locked corners leave out (slow process with
 low passives, fast process hot at low supply, fast process with high passives, and skewed process
-cold) were run once outside CI by `make crossings`; doc/crossings.rst gives their figures.
+cold) were run once outside CI by `make crossings`; doc/crossings.rst gives their figures. That run
+predates the reset synchroniser, the routed logic netlist in the benches, the longer servo pair and
+the function bench's power-up at code 128, and has not been repeated on this tree.
 
 ## Drawn core
 
@@ -118,7 +149,7 @@ point-mirror place in the upper two, which puts the centroid of every R and 2R a
 centre. Ladder nets run on 1.6 um met3 tracks and met4 spines, because a few ohms of wire in an
 arm are a visible error in its weight. Each switch pair is mirrored about its common source.
 
-| Check, `signoff run signoff/core.toml` by .ci/run on 2026-12-25 (commit 2acdd95) | Result |
+| Check, `signoff run signoff/core.toml` by .ci/run on 2026-12-26 (commit b3a094b) | Result |
 |---|---|
 | drc, KLayout deck and Magic full rules | no violation |
 | lvs | match |
@@ -202,52 +233,47 @@ are silent in transient. A single res_high_po of the ladder's size, in a .noise 
 outside the project, gave 2.213 nV/√Hz against 2.215 nV/√Hz from 4kTR at 25 C, so the kit's poly
 resistors do make their thermal noise in .noise.
 
-The model bench is one command, `python3 -m withstanddac.model_bench`, which lists the six leaf
-blocks and simulates them through signoff's header and netlist with the connecting level of
-cells/dac_analog.spice. All its decks instantiate the converter alone, so ngspice draws the same
-mismatch in each, and every deck writes the draws of three devices, which the bench compares.
+The linearity bench is one command, `python3 -m withstanddac.linearity_bench`, which lists the six
+leaf blocks and simulates them through signoff's header and netlist with the connecting level of
+cells/dac_analog.spice. It sweeps all 256 codes on the transistors once a corner and sample, and
+the dnl, inl and model rows all read that one sweep. All its decks instantiate the converter alone,
+so ngspice draws the same mismatch in each, and every deck writes the draws of three devices, which
+the bench compares.
 
 | Deck | Run | Measures |
 |---|---|---|
 | blocks | Codes 0, 31, 224 and 255 as operating points, 255 again with the load's top 0.1 V above the supply, then .noise at code 128 from 10 kHz to 100 MHz | Unit currents and output conductances, arm, series and terminator resistances, switch and dummy on-resistances and their change with the bus, unit 8's current, bus potential and offset, amplifier gain, standing sink, noise |
 | step | 127 to 128 at 1 ns and back at 8 ns, 100 ps edges through 100 ohm, 15 ns | Mean delay of each segment in each direction, the loop's settling as a time constant and an area, the load pole |
-| sweep | All 256 codes as operating points, the fixture of the linearity bench | The transistors' output current by code |
+| sweep | benches/linearity.sp, all 256 codes as operating points, the deck that the core configuration runs | The transistors' output current by code, unit 8's headroom and the bus offset |
 
 | Figure | Meaning |
 |---|---|
-| model_dnl_lsb, transistor_dnl_lsb | Worst DNL over the 255 steps against the endpoint line |
-| dnl_agreement_lsb | Difference of the two worst DNLs, the figure of the model_agreement row |
+| dnl_lsb, dnl_step | Worst DNL of the transistors over the 255 steps against the endpoint line, and the lower code of that step |
+| inl_lsb, inl_code | Worst INL of the transistors against the endpoint line, and its code |
+| lsb_ua | The endpoint LSB |
+| source_margin_mv_codeN, cascode_margin_mv_codeN | Vds - Vdsat of unit 8's source and cascode at codes 0, 16, 31, 128 and 255 |
+| bus_offset_mv, carry_offset_mv, carry_offset_code | Out bus less dump bus at code 128, and its largest change across a thermometer carry |
+| model_dnl_lsb, model_inl_lsb | The model's worst DNL and INL against its own endpoint line |
+| dnl_agreement_lsb | Difference of the model's and the transistors' worst DNL, the figure of the model_agreement row |
 | dnl_step_difference_lsb, dnl_step_difference_code | Largest difference of model and transistor DNL at one step, and the upper code of that step |
-| model_inl_lsb, transistor_inl_lsb | Worst INL against the endpoint line |
 | sfdr_dbc | SFDR of the model's load current up to 25 MHz, for a full-scale 1 MHz sine at 50 MS/s |
 | noise_pa_rthz | Output current noise density at 1 MHz, code 128, an estimate from .noise |
-| bus_offset_mv, segment_skew_ps | Out bus less dump bus with the ladder empty, and the thermometer delay less the ladder's mean delay |
+| model_offset_mv, segment_skew_ps | Out bus less dump bus with the ladder empty, as the model takes it, and the thermometer delay less the ladder's mean delay |
 
-The run folder also holds model_parameters.json (the parameter record, which
-`python3 -m withstanddac.model` reads again), model_currents.txt (transistor and model current by
-code), model_spectrum.txt (harmonics 1 to 100 in dBc), model_waveform.txt (one period of the load
-current) and model_noise.txt (the noise estimate by frequency).
+The run folder also holds linearity.txt (the transistors' sweep), model_parameters.json (the
+parameter record, which `python3 -m withstanddac.model` reads again), model_currents.txt
+(transistor and model current by code), model_spectrum.txt (harmonics 1 to 100 in dBc),
+model_waveform.txt (one period of the load current) and model_noise.txt (the noise estimate by
+frequency).
 
 The sine takes exactly 50 samples a period, offset half a sample in phase so that no sample falls
 on a rounding tie and the codes reach 0 and 255. Its quantisation error is then periodic and falls
 on the harmonics: an exact 8-bit converter gives 55.83 dBc through the hold (the 21st harmonic),
 which leaves 0.83 dB of the stretch row's 55 dBc to the converter itself.
 
-The CI run of Results gives the model rows at ten samples a corner (agreement at most 0.0027 LSB,
-at ss_cold sample 4). The figures below are from `signoff sim signoff/withstanddac.toml model`, run
-while the model was built, with the
-drawn core extracted and the other blocks as schematics. The tt row has ten samples, the others
-two each. They are the model's figures against the transistors of the same runs.
-
-| Corner | transistor_dnl_lsb | dnl_agreement_lsb | dnl_step_difference_lsb | sfdr_dbc | noise_pa_rthz |
-|---|---|---|---|---|---|
-| tt | 0.073 to 0.244 | 0.000090 to 0.00019 | 0.00025 to 0.0012 | 55.24 to 56.43 | 195 to 199 |
-| ss_cold | 0.172 to 0.227 | 0.00034 to 0.0019 | 0.0023 to 0.0024 | 55.76 to 55.83 | 190 to 191 |
-| ss_hot | 0.077 to 0.138 | 0.00021 to 0.00030 | 0.00082 to 0.0011 | 55.82 to 55.95 | 196 to 197 |
-| ff_hot | 0.100 to 0.141 | 0.00031 to 0.00033 | 0.00097 to 0.0013 | 55.85 to 56.22 | 199 |
-
-A run takes 2.5 to 4.2 minutes of CPU, of which the blocks and step decks take 11 to 16 s and the
-transistor sweep the rest.
+The CI run of Results gives the model rows at ten samples a corner, from the same sweeps as the dnl
+and inl rows: the worst DNLs agree within 0.0027 LSB (ss_cold sample 4), and the model's SFDR is 54.90
+to 56.43 dBc.
 
 ## Dummy switches
 
@@ -336,14 +362,9 @@ which also names every part that is not built yet.
 |---|---|
 | cells/ | One hand-written SPICE subcircuit per block, the core level dac_core, the level dac_analog with every analog block, and the top level withstanddac |
 | rtl/ | dac_logic.sv |
-| benches/ | ngspice decks, one per bench, and crossings.toml, the configuration of `make crossings` |
-| withstanddac/ | Extractors run as the decks' post scripts, the script that types the gate netlist into SPICE, and the logic bench |
+| benches/ | ngspice decks, one per bench, their shared static and clocked fixtures, the linearity bench's transient fixture, and the configurations of `make crossings` and `make dummies` |
+| withstanddac/ | Extractors run as the decks' post scripts, the linearity bench and the model, the logic bench, the flow reader, the datasheet generator and its plots, the dummies script, and the script that types the gate netlist into SPICE |
 | tests/ | pytest, with written cases in tests/cases/, deliberate test bugs in tests/faults/ and the logic testbenches in tests/logic/ |
-
-| rtl/ | dac_logic.sv and its Yosys script |
-| benches/ | ngspice decks, one per bench, the model bench's transient fixture, and the configurations of `make crossings` and `make dummies` |
-| withstanddac/ | Extractors run as the decks' post scripts, the model and its bench, the dummies script, and the script that types the gate netlist into SPICE |
-| tests/ | pytest, with written cases in tests/cases/ and deliberate test bugs in tests/faults/ |
 | layout/ | The klayout.db script that draws the core, and the script of its picture (`make layout-png`) |
 | flow/ | The logic's OpenROAD flow configuration, constraints, hooks and run script (`make flow`) |
 | signoff/ | The locked limits, the configurations and the pending list |
