@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/withstanddac.toml
 CORNER ?= tt
 
-.PHONY: all python logic logic-bench layout layout-png flow test pytest signoff datasheet function sim crossings dummies cases clean
+.PHONY: all python logic logic-bench layout layout-png flow test pytest signoff datasheet function sim crossings dummies seeds cases clean
 
 all: logic layout
 
@@ -85,11 +85,18 @@ crossings: logic
 	signoff sim benches/crossings.toml function --corner ss_cold_low_rc \
 		--out build/crossings/function
 
-# the ladder with and without its dummy switches over supply and temperature at tt, schematic blocks,
-# outside CI; doc/dummies.csv records what it printed
-DUMMY_CONDITIONS := --corner tt --schematic --at vdd=1.62,1.8,1.98 --at temp=-40,25,85
+# the ladder with and without its dummy switches over supply and temperature at tt, ss and ff process,
+# schematic blocks, outside CI; doc/dummies.csv records what it printed
+DUMMY_CONDITIONS := --corner tt,ss,ff --schematic --at vdd=1.62,1.8,1.98 --at temp=-40,25,85
 dummies: | build/python.stamp
 	$(PYTHON) -m withstanddac.dummies core cells build/dummies/shorted
 	signoff sim benches/dummies.toml dummies $(DUMMY_CONDITIONS) --out build/dummies/with_dummies
 	signoff sim benches/dummies.toml dummies $(DUMMY_CONDITIONS) -D core=build/dummies/shorted --out build/dummies/dummies_shorted
 	$(PYTHON) -m withstanddac.dummies record doc/dummies.csv build/dummies/with_dummies build/dummies/dummies_shorted
+
+# the linearity bench with 30 mismatch seeds at tt and ss_cold, extracted core, outside CI; a run that
+# fails is recorded as failed, so the record is written whatever the simulations did
+SEED_CORNERS := tt,ss_cold
+seeds: layout
+	-signoff sim $(CONFIG) linearity --corner $(SEED_CORNERS) --samples 30 --out build/seeds
+	$(PYTHON) -m withstanddac.seeds doc/seeds.csv doc/seed_steps.csv build/seeds

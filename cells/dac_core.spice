@@ -23,7 +23,7 @@ xpair6 gp6 gn6 src6 iout dump vssa thermo_switch
 
 * ladder unit, ladder and its switch pairs
 xunit7 ladder_in vbn vbc vssa unit_cell
-xladder ladder_in arm4 arm3 arm2 arm1 arm0 dbus vdda vssa r2r_ladder
+xladder ladder_in arm4 arm3 arm2 arm1 arm0 dbus vbn vdda vssa r2r_ladder
 xarm4 lp4 ln4 arm4 obus dbus vssa ladder_switch
 xarm3 lp3 ln3 arm3 obus dbus vssa ladder_switch
 xarm2 lp2 ln2 arm2 obus dbus vssa ladder_switch

@@ -51,7 +51,7 @@ def subcircuit(name):
     body = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends", text)[0].splitlines()
     elements = []
     for line in body[1:]:
-        words = line.split()
+        words = line.split("$")[0].split()
         if words and words[0][0] in "xX":
             nodes = [word for word in words[1:] if "=" not in word]
             sizes = {key.lower(): float(value) for key, value in (word.split("=") for word in words if "=" in word)}
@@ -325,14 +325,16 @@ class Drawing:
         """Rows of resistors [[(x, bottom net, top net)]], with a channel below, between and above them.
 
         In a channel between two rows the lower row's straps run left of each head's middle and the
-        upper row's right of it, so that both reach the one channel.
+        upper row's right of it, so that both reach the one channel. A strap is never wider than
+        its head less 0.2 um, so that narrow resistors side by side keep their straps apart.
         """
+        strap = min(STRAP, width - 0.2)
         channel = self.channel((bottom for _, bottom, _ in rows[0]), heavy)
         for k, row in enumerate(rows):
             y = self.y + 0.6 + HEAD
             for x, bottom, _ in row:
                 self.resistor(x, y, width, length)
-                self.connect(x + (width / 4 if k else 0), y - HEAD / 2, bottom, channel, STRAP)
+                self.connect(x + (width / 4 if k else 0), y - HEAD / 2, bottom, channel, strap)
             left, right = min(x for x, _, _ in row) - width / 2, max(x for x, _, _ in row) + width / 2
             for layer, margin in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.095)):
                 self.box(layer, left - margin, y - HEAD - margin, right + margin, y + length + HEAD + margin)
@@ -340,7 +342,7 @@ class Drawing:
             upper = rows[k + 1] if k + 1 < len(rows) else []
             channel = self.channel([top for _, _, top in row] + [bottom for _, bottom, _ in upper], heavy)
             for x, _, top in row:
-                self.connect(x - (width / 4 if upper else 0), y + length + HEAD / 2, top, channel, STRAP)
+                self.connect(x - (width / 4 if upper else 0), y + length + HEAD / 2, top, channel, strap)
 
 def alternate(drain, gate, source, fingers):
     """Tokens of one device of several fingers, drains at the ends."""
@@ -368,8 +370,17 @@ def main():
         """The core's net for a node of the ladder."""
         return ladder_nets.get(name, f"{ladder_name}_{name}")
 
+    # the dummies' gate taps are the chain of resistors that hangs from vdda; the rest is the ladder
+    parts = [([net(node) for node in nodes[:2]], sizes) for _, kind, nodes, sizes in ladder if "res_" in kind]
+    taps, end = [], "vdda"
+    while link := next((part for part in parts if end in part[0] and part not in taps), None):
+        taps.append(link)
+        end = next(node for node in link[0] if node != end)
+    if any(sizes != taps[0][1] for _, sizes in taps):
+        raise SystemExit("the gate taps must all be of one size")
+
     # ladder: every R and 2R segment of one size, interleaved about one centre in four rows
-    resistors = [([net(node) for node in nodes[:2]], sizes) for _, kind, nodes, sizes in ladder if "res_" in kind]
+    resistors = [part for part in parts if part not in taps]
     width, length = resistors[0][1]["w"], resistors[0][1]["l"]
     if any(sizes["w"] != width or sizes["l"] != length for _, sizes in resistors):
         raise SystemExit("the ladder resistors must all be of one size to be interleaved")
@@ -415,6 +426,16 @@ def main():
             fingers = int(sizes.get("nf", 1))
             devices.append((sizes["l"], sizes["w"] / fingers, alternate(drain, gate, source_node, fingers), "lvt" in kind, None))
     drawing.mos_row(spread(devices, LADDER_SD), sd=LADDER_SD, heavy=heavy)
+
+    # gate taps in one row, turned alternately so that each joint is one head-to-head strap
+    tap_width, tap_length = taps[0][1]["w"], taps[0][1]["l"]
+    row, low = [], "vdda"
+    for k, (nodes, _) in enumerate(taps):
+        high = next(node for node in nodes if node != low)
+        x = (tap_width + GAP) * (k - (len(taps) - 1) / 2)
+        row.append((x, low, high) if k % 2 == 0 else (x, high, low))
+        low = high
+    drawing.resistor_rows([row], tap_width, tap_length, heavy)
 
     # ladder switch pairs: out device, arm in the middle, dump device
     arms = [(nodes, sizes) for name, kind, nodes, sizes in core if kind == "ladder_switch"]

@@ -283,8 +283,9 @@ def test_shorted_ladder_keeps_its_resistors():
     text = (ROOT / "cells" / "r2r_ladder.spice").read_text()
     variant = dummies.shorted(text)
     assert variant.count("sky130_fd_pr__res_high_po") == text.count("sky130_fd_pr__res_high_po")
-    assert "nfet" not in variant
-    assert "vMd4 n3 s4 0" in variant and "vMdt dbus t0 0" in variant
+    assert "nfet_01v8_lvt" not in variant
+    assert "vMd4 n3 s4 0" in variant and "vMd1 n0 s1 0" in variant and "vMdt dbus t0 0" in variant
+    assert "XMg g4 vbn vssa vssa sky130_fd_pr__nfet_01v8 " in variant
 
 
 def test_ladder_carry_of_a_known_staircase(tmp_path):

@@ -98,7 +98,7 @@ def role_nets():
         wanted[f"ladder_out{bit}"] = (f"lp{bit}", "obus", f"arm{bit}")
         wanted[f"ladder_dump{bit}"] = (f"ln{bit}", "dbus", f"arm{bit}")
     for bit in range(1, model.BITS):
-        wanted[f"dummy{bit}"] = ("vdda", f"xladder_n{bit - 1}", f"xladder_s{bit}")
+        wanted[f"dummy{bit}"] = (f"xladder_g{bit}", f"xladder_n{bit - 1}", f"xladder_s{bit}")
     wanted["terminator"] = ("vdda", "dbus", "xladder_t0")
     return wanted
 
