@@ -78,7 +78,7 @@ clean:
 
 # each block's shortest bench at the crossings that the four locked corners leave out,
 # outside CI; doc/crossings.rst records what it printed
-CROSSINGS := ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc,sf_cold
+CROSSINGS := ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc,sf_cold,fs_hot_low_vdd
 crossings: logic
 	signoff sim benches/crossings.toml linearity loop step glitch supply tempco --corner $(CROSSINGS) \
 		--out build/crossings/benches

@@ -8,7 +8,9 @@ XMNP ncg ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=3.48 as=3.48 pd
 XMNY ncg ncg ncz vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ cascode replica at the cascode current density
 XMNZ ncz ncz vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=4.35 as=4.35 pd=31.7 ps=31.7 $ wide diode, sets the fold nodes near 0.6 V
 XMPN pcg nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ 5 uA out of the pmos cascode gate
-XMPY pcg pcg vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3 W=1.1 nf=1 ad=0.479 as=0.479 pd=4.17 ps=4.17 $ narrow diode, leaves the top sources 0.3 to 0.4 V
+XMPY pcg pcg vdda vdda sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.435 as=0.435 pd=3.87 ps=3.87 $ narrow diode, leaves the top sources 0.05 to 0.1 V over their vdsat
+XMQN ptg nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ 4.5 uA into the top source diode
+XMQD ptg ptg vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=16 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ one ninth of a top source
 
 * input pair
 XMT tail ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=128 nf=16 ad=20.88 as=20.88 pd=149.2 ps=149.2 $ 80 uA tail
@@ -18,12 +20,12 @@ XM2 foldr inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=17.4 as=1
 * fold mirror, cascodes and top sources
 XMFL foldl dl vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 93 uA, small so the mirror pole stays well above the crossover; the servo takes out its mismatch
 XMFR foldr dl vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ as XMFL
-XMCL dl ncg foldl vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 45 uA cascode near weak inversion
+XMCL dl ncg foldl vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 40 uA cascode near weak inversion
 XMCR first ncg foldr vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ as XMCL
-XMPL dl pcg tl vdda sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ pmos cascode
-XMPR first pcg tr vdda sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ as XMPL
-XMTL tl ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=72 nf=9 ad=12.76 as=12.76 pd=91.19 ps=91.19 $ 45 uA top source
-XMTR tr ibias vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=72 nf=9 ad=12.76 as=12.76 pd=91.19 ps=91.19 $ as XMTL
+XMPL dl pcg tl vdda sky130_fd_pr__pfet_01v8_lvt L=0.5 W=96 nf=12 ad=16.24 as=16.24 pd=116.06 ps=116.06 $ wide for 0.15 to 0.18 V of vdsat when hot, so it stays saturated with first 0.34 V under a 1.62 V supply
+XMPR first pcg tr vdda sky130_fd_pr__pfet_01v8_lvt L=0.5 W=96 nf=12 ad=16.24 as=16.24 pd=116.06 ps=116.06 $ as XMPL
+XMTL tl ptg vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=144 nf=16 ad=23.49 as=23.49 pd=167.22 ps=167.22 $ 40 uA at low density for 0.11 V of vdsat, hence its own diode
+XMTR tr ptg vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=144 nf=16 ad=23.49 as=23.49 pd=167.22 ps=167.22 $ as XMTL
 
 * compensation
 XRZ first ccz vssa sky130_fd_pr__res_high_po W=1 L=2 $ about 1 kohm, its zero buys back the follower phase
