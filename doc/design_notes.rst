@@ -733,3 +733,114 @@ sample 1    0.1955     2.0101        0.7541        606.7
 sample 2    0.1770     1.9961        0.7496        607.8
 sample 3    0.1842     1.9967        0.7509        608.9
 =========== ========== ============= ============= ==========
+
+Ladder weights at the slow corner
+---------------------------------
+
+Over seeds 1 to 30 of the linearity bench at ss_cold (extracted core) the ladder's 15 to 16 step
+inside every thermometer segment carried -0.22 to -0.26 LSB on average, and the nominal core gave
+core_dnl 0.263 LSB at ss_cold against 0.012 LSB at tt. A scratch copy of the core's linearity deck,
+run with `signoff sim` at tt, ss_cold, ss_hot and ff_hot on the core's subcircuits as schematics
+with nominal devices, solved codes 14 to 17 and 238 to 241 and saved the current, vds, vgs and vth
+of every branch switch and series dummy. It gave these DNLs at the steps 15 to 16 and 239 to 240:
+
+========= =============== =============== =============== ===============
+Corner    gates on vdda   attempt 1       attempt 2       gate taps
+========= =============== =============== =============== ===============
+tt        -0.005, -0.011  +0.091, +0.087  +0.065          -0.008, -0.007
+ss_cold   -0.237, -0.276  -0.101, -0.133  -0.097, -0.132  -0.004, +0.010
+ss_hot    -0.129, -0.145  -0.004, -0.017  +0.000, -0.014  +0.004, +0.015
+ff_hot    +0.043, +0.041  +0.122, +0.120  +0.099          -0.005, -0.005
+========= =============== =============== =============== ===============
+
+Cause. Each series dummy stands in for the on-resistance that the two switches of the branch
+beside it add, less half that of the branch beyond (Ron_4 - Ron_3/2 for the dummy next to the
+ladder input). With its gate on vdda its source sits on the ladder node, 40 to 60 mV under the
+branch switches' sources, which are the buses. At tt the switches have 0.51 to 0.57 V of overdrive
+and that difference is a tenth of it: the dummy next to the input read 93.0 ohm against the 94.1
+ohm it must stand for. At ss_cold the overdrive falls to 0.20 to 0.24 V (316 to 351 ohm a switch)
+and the dummy, at 0.283 V, read 135.5 ohm against 149.7 ohm; every dummy was 4 to 14 ohm low, which
+is the missing weight of the MSB step. The error is a share of node drop over overdrive, so it
+cannot be sized away at one corner for all.
+
+Attempt 1: the dummies were sized between the corners (W 10.75, 11.28, 11.60 and 11.78 um against
+the switches' 6 um). That traded ss_cold for tt and ff_hot: +0.09 and +0.12 LSB at those, and still
+-0.13 LSB at ss_cold. Attempt 2: switches and dummies twice as wide (12 um and 22.4 to 23.8 um),
+first at the old ratio and then re-trimmed as in attempt 1 (only the worse of the two steps was
+kept at tt and ff_hot). Wider switches lower every on-resistance, but the fraction that the dummy
+misses is still node drop over overdrive: -0.17 and -0.21 LSB at ss_cold before the trim, -0.10 and
+-0.13 after it, with twice the switch charge at every step.
+
+Attempt 3, kept: the dummies' gates follow their sources. A string of eight res_high_po segments
+(W = 1 um, L = 2.4 um) hangs from vdda and carries 4.7 uA from a nmos on the unit bias (vbn, L = 2
+um, W = 3.35 um), so its taps sit about 5, 11, 22 and 43 mV under vdda at tt, the drops of the
+ladder nodes n0 to n3 under the buses scaled by the share of the ladder current that flows there.
+The poly string and the ladder's own poly track each other over process and temperature, and the
+tap current follows the unit current. Each series dummy is now two branch-size fingers (W = 12 um,
+nf = 2) with its gate on its tap, so it sees the branch switches' overdrive at every corner. The
+terminator keeps its gate on vdda. The residual fell under 0.016 LSB at every corner. The taps add
+one resistor row above the dummies in the drawn core, which grew from 94.26 x 362.22 um to 94.76 x
+396.48 um, still DRC and LVS clean (`signoff run signoff/core.toml --only drc,lvs`).
+
+On the extracted core, `signoff sim signoff/core.toml linearity --corner tt,ss_cold,ss_hot,ff_hot`
+gave core_dnl 0.0091, 0.0258 (step 239), 0.0242 and 0.0072 LSB against 0.012, 0.263, 0.137 and 0.041
+LSB before. Unit 8's source margin at code 128 is 77.6, 61.8, 79.8 and 89.3 mV and its cascode
+margin 182, 251, 70 and 90 mV. The same fix on the converter, `signoff sim signoff/withstanddac.toml
+linearity --corner ss_cold --samples 0` (schematic blocks, core extracted, before the amplifier
+change below), gives 0.0258 LSB at step 239 and 0.0147 LSB of INL.
+
+`make dummies` now runs at tt, ss (high resistors and capacitors) and ff (low ones), each at 1.62,
+1.8 and 1.98 V and -40, 25 and 85 C, on schematic blocks. With the dummies the worst ladder step is
+0.011 LSB at tt, 0.024 LSB at ss (1.8 V, -40 C) and 0.012 LSB at ff; with them shorted it is 3.1 to
+3.4 LSB (doc/dummies.csv).
+
+Boost amplifier headroom at fs, 1.62 V, 85 C
+--------------------------------------------
+
+At slow nmos, fast pmos, 1.62 V and 85 C, a crossing that the four locked corners leave out,
+`signoff sim benches/crossings.toml loop --corner fs_hot_low_vdd` gave 42.7 dB of low-frequency loop
+gain at code 255 (54.9 dB at code 0) against 70 to 82 dB at the four corners. An operating point of
+the same netlist at code 255 showed the output-side pmos fold cascode (XMPR, L = 0.5 um, W = 8 um)
+in triode: 0.20 V across it against 0.44 V of vdsat. Its gate came from a narrow lvt diode that ran
+at 0.68 V of vdsat, and the node first sat only 0.34 V under a supply of 1.62 V at that corner,
+shared between that cascode and its top source (0.31 V across, 0.20 V of vdsat).
+
+The pmos cascodes are now 96 um wide (nf = 12), near weak inversion at 0.13 V of vdsat at that
+crossing, and the top sources are 144 um by 1 um on a diode of their own fed 4.6 uA from the nmos
+reference, 0.11 V of vdsat, so both stay saturated in the 0.52 V between first and the supply. The
+cascode gate's diode is a short 1 um lvt device. At the crossing the cascode now has 0.18 V of
+margin and its top source 0.10 V. Over the loop bench (schematic blocks, core extracted), loop
+gain is 64.2 dB at the crossing and 78.4, 76.2, 75.7 and 77.4 dB at tt, ss_cold, ss_hot and ff_hot;
+phase margin 70.7 degrees at the crossing and 66.7, 74.1, 69.6 and 60.1 degrees at the corners
+(60.1 before at ff_hot). The wider cascodes load the first stage, so the crossover fell by about a
+tenth: 135 to 216 MHz over the corners and both codes (143 to 242 MHz before), and 114 MHz at the
+crossing at code 255 (105 MHz before). The linearity bench at the crossing (`signoff sim benches/crossings.toml
+linearity --corner fs_hot_low_vdd --samples 0`) gives carry_offset_mv 0.0028 mV, against up to 0.10
+mV before, and DNL 0.044 LSB. The step bench at ss_hot gives 3.17 ns up and 3.93 ns down (3.11 and
+3.42 ns before) and the glitch bench at ff_hot 12.04 pV·s (12.22 before).
+
+Thirty seeds at tt and ss_cold
+------------------------------
+
+`make seeds` runs `signoff sim signoff/withstanddac.toml linearity --corner tt,ss_cold --samples 30`
+(schematic blocks, core extracted, mismatch samples 1 to 30) and writes doc/seeds.csv, the worst
+DNL and INL of each sample, and doc/seed_steps.csv, the five steps of each corner whose mean DNL
+magnitude plus three sigma is largest. On the tree with the gate taps and the amplifier of the
+entry above it took 57 min 45 s of wall time and 432 CPU-minutes on 8 cores. All 60 runs finished
+and none is over a limit. The worst DNL is 0.342 LSB at tt and 0.351 LSB at ss_cold, both at the
+carry 223 to 224 of sample 16; the worst INL is 0.337 and 0.361 LSB. Over samples 1 to 10, the ones
+that CI runs, the worst DNL is 0.328 LSB at tt and 0.334 LSB at ss_cold.
+
+The ladder's 15 to 16 step now averages +0.021 to +0.036 LSB at ss_cold over the eight segments
+(-0.22 to -0.26 LSB in the finding's run with gates on vdda) and +0.008 to +0.009 LSB at tt. Its
+sigma over the samples is 0.119 to 0.131 LSB at ss_cold and 0.077 LSB at tt, and the steps of one
+sample move together (correlation 0.999 between 15 to 16 and 239 to 240), because every segment
+shares the one ladder. Mean plus three sigma is 0.379 to 0.430 LSB at ss_cold, over the design
+target of 0.4 LSB from 111 to 112 up (0.430 LSB at 239 to 240), and 0.24 LSB at tt. The thermometer
+carries average -0.018 LSB with 0.10 to 0.14 LSB of sigma at both corners, so they come as close:
+0.427 LSB at 159 to 160 at ss_cold. The sigma of the ladder step grows from tt to ss_cold, which
+points at the switches' and dummies' threshold mismatch over a smaller overdrive rather than at
+the resistors. The finding's run gave 0.08 to 0.09 LSB of sigma at ss_cold; that run was not
+repeated on the earlier tree here, so whether the dummies, whose overdrive at ss_cold is now the
+switches' 0.20 to 0.24 V rather than 0.28 V, add to the sigma is not shown. The target stands in
+signoff/pending with these figures.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by hand arithmetic on the kit's model cards,
 a second time later from the plan and the specification alone, and a third time on the converter as
 built, run again from a clean clone with its extractors and documents read for figures that could
-pass on bad input (R19 to R25). Each finding below was worked as
+pass on bad input (R19 to R27). Each finding below was worked as
 a concrete failing case. The plan was fixed as shown and no limit of the specification was eased.
 The last column names the run that covers the finding; where that part is not built yet, the case
 stands in the pending list of signoff/pending.
@@ -225,3 +225,31 @@ stands in the pending list of signoff/pending.
      - tests/test_extractors.py and tests/test_datasheet.py; the README and design notes as they
        stand
 
+   * - R26
+     - minor
+     - At fs, 1.62 V, 85 C, a crossing that had not been run, the boost loop's low-frequency gain
+       fell to 43 dB against 70 dB or more at every corner and other crossing, and the bus offset
+       moved by up to 0.10 mV at a thermometer carry. No row failed there, but it was the headroom
+       loss of R13 at a skewed process: the output-side pmos fold cascode ran in triode, 0.20 V
+       across it against 0.44 V of vdsat.
+     - The pmos fold cascodes are wide and near weak inversion, and the top sources long and wide on
+       a diode of their own, so both stay saturated under first at 1.62 V. The crossing
+       fs_hot_low_vdd stays in benches/crossings.toml (Design notes, Boost amplifier headroom at fs,
+       1.62 V, 85 C).
+     - loop bench at that crossing (64.2 dB) and at the four corners; linearity there
+       (carry_offset_mv 0.0028 mV); `make crossings` (doc/crossings.rst)
+   * - R27
+     - major
+     - DNL yield at ss_cold. Over seeds 1 to 30 of the linearity bench at ss_cold (extracted core) the
+       ladder's 15 to 16 step inside every segment carried -0.22 to -0.26 LSB on average with 0.08 to
+       0.09 LSB of mismatch sigma, so its mean plus three sigma reached 0.53 LSB; the nominal core
+       gave core_dnl 0.263 LSB there. The series dummies, gates on vdda, sat 40 to 60 mV under the
+       branch switches' sources, a share of on-resistance that grows as the overdrive shrinks
+       (0.20 to 0.24 V at ss_cold).
+     - Each series dummy is two branch-size fingers whose gate sits under vdda by its node's drop,
+       from a poly string on a unit-mirrored current, so it keeps the branch switches' overdrive at
+       every corner. Two attempts by size alone are recorded (Design notes, Ladder weights at the
+       slow corner).
+     - core_dnl at the four corners (0.0091 to 0.0258 LSB with `signoff sim signoff/core.toml
+       linearity`); `make dummies` at tt, ss and ff (doc/dummies.csv); `make seeds`, 30 seeds at tt
+       and ss_cold (doc/seeds.csv, doc/seed_steps.csv)

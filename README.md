@@ -277,22 +277,31 @@ to 56.43 dBc.
 
 ## Dummy switches
 
-`make dummies` runs codes 0 to 32 and 255 of the converter at tt on nominal devices, with every
-block as a schematic, at 1.62, 1.8 and 1.98 V and at -40, 25 and 85 C. It runs once as drawn and
-once with the ladder's always-on devices shorted out and its resistors unchanged, a variant of the
-core that withstanddac/dummies.py writes into build/dummies/shorted and that is never a product
-cell. doc/dummies.csv records the DNL of the 15 to 16 step, the worst of the 31 ladder steps and the 31
-to 32 carry against the endpoint line, for each of the 18 runs.
+`make dummies` runs codes 0 to 32 and 255 of the converter on nominal devices, with every block as a
+schematic, at tt, at ss with high resistors and capacitors and at ff with low ones, each at 1.62,
+1.8 and 1.98 V and at -40, 25 and 85 C. It runs once as drawn and once with the ladder's
+always-on devices (the series dummies and the terminator) shorted out and its resistors unchanged,
+a variant of the core that withstanddac/dummies.py writes into build/dummies/shorted and that is
+never a product cell. doc/dummies.csv records the DNL of the 15 to 16 step, the worst of the 31
+ladder steps and the 31 to 32 carry against the endpoint line, for each of the 54 runs. The table
+is that record as made by `make dummies` on the tree of the ladder's gate taps (schematic).
 
-| Ladder | DNL at 15 to 16, over the nine conditions | Worst ladder step |
-|---|---|---|
-| As drawn, with dummies | -0.113 to +0.032 LSB | 0.113 LSB (1.62 V, -40 C) |
-| Dummies shorted | -3.234 to -1.793 LSB | 3.234 LSB (1.62 V, 85 C) |
+| Ladder | Process | DNL at 15 to 16, over the nine conditions | Worst ladder step |
+|---|---|---|---|
+| As drawn, with dummies | tt | -0.011 to +0.007 LSB | 0.011 LSB (1.98 V, 85 C) |
+| As drawn, with dummies | ss | -0.024 to +0.001 LSB | 0.024 LSB (1.8 V, -40 C) |
+| As drawn, with dummies | ff | -0.004 to +0.012 LSB | 0.012 LSB (1.62 V, -40 C) |
+| Dummies shorted | tt | -3.234 to -1.793 LSB | 3.234 LSB (1.62 V, 85 C) |
+| Dummies shorted | ss | -3.394 to -1.842 LSB | 3.394 LSB (1.62 V, 85 C) |
+| Dummies shorted | ff | -3.116 to -1.797 LSB | 3.116 LSB (1.62 V, 85 C) |
 
 Without the dummies the arms carry a switch that the series resistors lack, so the ladder's MSB
-falls short by 1.8 to 3.2 LSB, most at low supply and high temperature, where the switches are
-weakest. With them the residual follows the supply more than the temperature, from -0.11 LSB at
-1.62 V to +0.03 LSB at 1.98 V.
+falls short by 1.8 to 3.4 LSB, most at low supply and high temperature, where the switches are
+weakest. Each series dummy is two branch-size fingers whose gate sits under vdda by the drop of
+the ladder node at its source, taken from a poly string that carries a unit-mirrored 4.7 uA
+(cells/r2r_ladder.spice), so it keeps the branch switches' overdrive at every process, supply and
+temperature. With gates on vdda, as before, the residual reached 0.113 LSB at tt and 1.62 V,
+-40 C, and 0.24 to 0.28 LSB at ss_cold (Design notes, Ladder weights at the slow corner).
 
 ## Ports
 
