@@ -835,8 +835,8 @@ The ladder's 15 to 16 step now averages +0.021 to +0.036 LSB at ss_cold over the
 (-0.22 to -0.26 LSB in the finding's run with gates on vdda) and +0.008 to +0.009 LSB at tt. Its
 sigma over the samples is 0.119 to 0.131 LSB at ss_cold and 0.077 LSB at tt, and the steps of one
 sample move together (correlation 0.999 between 15 to 16 and 239 to 240), because every segment
-shares the one ladder. Mean plus three sigma is 0.379 to 0.430 LSB at ss_cold, over the design
-target of 0.4 LSB from 111 to 112 up (0.430 LSB at 239 to 240), and 0.24 LSB at tt. The thermometer
+shares the one ladder. Mean plus three sigma is 0.379 to 0.430 LSB at ss_cold, at or over the
+design target of 0.4 LSB from 111 to 112 up (0.430 LSB at 239 to 240), and 0.24 LSB at tt. The thermometer
 carries average -0.018 LSB with 0.10 to 0.14 LSB of sigma at both corners, so they come as close:
 0.427 LSB at 159 to 160 at ss_cold. The sigma of the ladder step grows from tt to ss_cold, which
 points at the switches' and dummies' threshold mismatch over a smaller overdrive rather than at
