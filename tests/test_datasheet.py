@@ -49,3 +49,10 @@ def test_bench_log_figures(tmp_path):
 def test_bench_without_runs_fails(tmp_path):
     with pytest.raises(RecordError, match="no runs"):
         datasheet.bench_figures(tmp_path, "linearity", "command.log")
+
+
+def test_dummies_record_reads_with_its_processes():
+    text = datasheet.dummies_table()
+    for process in ("tt", "ss", "ff"):
+        assert f"     - {process}\n" in text
+    assert "dummies shorted" in text and "as drawn" in text

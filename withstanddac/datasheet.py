@@ -43,7 +43,7 @@ PARAMETERS = [
     ("Model DNL against transistors", "model_agreement", "same mismatch draw, 10 samples a corner", "LSB", "model"),
 ]
 
-DUMMY_COLUMNS = {"ladder": "Ladder", "supply_v": "Supply (V)", "temperature_c": "Temperature (C)",
+DUMMY_COLUMNS = {"ladder": "Ladder", "process": "Process", "supply_v": "Supply (V)", "temperature_c": "Temperature (C)",
                  "dnl_16_lsb": "DNL 15 to 16 (LSB)", "ladder_dnl_lsb": "Worst ladder step (LSB)",
                  "ladder_step": "At step", "carry_dnl_lsb": "DNL 31 to 32 (LSB)"}
 LADDERS = {"with_dummies": "as drawn", "dummies_shorted": "dummies shorted"}
@@ -356,11 +356,13 @@ converted, but not yet to 0.5 LSB.
 Ladder dummy switches
 ---------------------
 
-Each series arm carries an always-on dummy switch sized for the potential of its own node, and the
-terminating 2R arm a full-size always-on switch, so each arm is R + Ron/2 or 2R + Ron and the ladder
-stays R'-2R' as the on-resistance moves. The table below is the ladder-carry DNL of the converter with
-the dummies and with them shorted out (the arms' resistors unchanged), from `make dummies`, which runs
-outside CI.
+Each series arm carries an always-on dummy switch of two branch-size fingers, whose gate sits under
+vdda by the drop of the ladder node at its source (taps of a poly string on a unit-mirrored current),
+so that it has the branch switches' overdrive at every corner, and the terminating 2R arm a full-size
+always-on switch; each arm is then R + Ron/2 or 2R + Ron and the ladder stays R'-2R' as the
+on-resistance moves. The table below is the ladder and carry DNL of the converter, schematic blocks
+on nominal devices, with the dummies and with them shorted out (the arms' resistors unchanged), at
+tt, ss and ff process, from `make dummies`, which runs outside CI.
 
 {dummies}
 Layout
