@@ -819,6 +819,14 @@ linearity --corner fs_hot_low_vdd --samples 0`) gives carry_offset_mv 0.0028 mV,
 mV before, and DNL 0.044 LSB. The step bench at ss_hot gives 3.17 ns up and 3.93 ns down (3.11 and
 3.42 ns before) and the glitch bench at ff_hot 12.04 pV·s (12.22 before).
 
+The fix holds on nominal devices but not in every mismatch sample. In `make crossings` (ten samples
+at the crossing) carry_offset_mv is over 0.03 mV in five samples and reaches 0.096 mV in sample 6,
+at the carry 31 to 32, as before the fix; DNL there is at most 0.258 LSB. At sf_cold (slow pmos,
+fast nmos, 1.62 V, -40 C) the loop gain is 57.6 dB on nominal devices, against 58.9 dB in the run
+of bdd9850, while carry_offset_mv stays at 0.014 mV. Neither is a row, and neither was
+mended here; the device that loses its margin in those samples has not been found. Both stand in
+signoff/pending.
+
 Thirty seeds at tt and ss_cold
 ------------------------------
 

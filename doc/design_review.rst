@@ -205,6 +205,16 @@ stands in the pending list of signoff/pending.
        read as 0.0 %.
      - The spread is taken over every point from -40 to 85 C, and -40, 25 and 85 C must be present.
      - tests/test_extractors.py, on tests/cases/tempco_excursion_code255.txt (2.007 %)
+   * - R23
+     - major
+     - doc/crossings.rst was run at bdd9850, before the reset synchroniser, the routed logic netlist
+       in the benches and the longer servo pair, and its conclusion that every crossing holds
+       described a design that no longer existed.
+     - `make crossings` run again on the final tree, with the crossing fs_hot_low_vdd added, and the
+       table replaced. Every binding row holds at every crossing. The boost loop's gain at sf_cold
+       (57.6 dB) and the carry offset at fs_hot_low_vdd with mismatch (0.096 mV) are left open in
+       signoff/pending.
+     - `make crossings` on 3d40c59 (doc/crossings.rst)
    * - R24
      - minor
      - powerup_ns was taken at code 0, where the out bus carries only its standing sink, so neither
@@ -250,6 +260,6 @@ stands in the pending list of signoff/pending.
        from a poly string on a unit-mirrored current, so it keeps the branch switches' overdrive at
        every corner. Two attempts by size alone are recorded (Design notes, Ladder weights at the
        slow corner).
-     - core_dnl at the four corners (0.0091 to 0.0258 LSB with `signoff sim signoff/core.toml
+     - core_dnl at the four corners (0.0071 to 0.0258 LSB with `signoff sim signoff/core.toml
        linearity`); `make dummies` at tt, ss and ff (doc/dummies.csv); `make seeds`, 30 seeds at tt
        and ss_cold (doc/seeds.csv, doc/seed_steps.csv)

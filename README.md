@@ -35,36 +35,36 @@ a buf_8 so that the switch drivers see sharp edges of equal delay in both direct
 ## Results
 
 The figures below are printed in spec/table.md by `signoff run signoff/withstanddac.toml`
-(signoff 1.6c), run by .ci/run on a clean clone of commit b3a094b on 2026-12-26, at tt, ss_cold,
+(signoff 1.6c), run by .ci/run on a clean clone of commit d3fc1d2 on 2026-12-26, at tt, ss_cold,
 ss_hot and ff_hot with ten mismatch samples where a row has them. The drawn core (unit cells,
 ladder and switch pairs) is simulated as extracted from its layout, with capacitance only, and the
 other blocks (bias, drivers, boost amplifier, output stage and the logic's routed cells) as
 schematics with estimated wire loads; signoff's status column says "on the schematic" because
 those blocks are not drawn. The model rows are the model's figures against the transistors of the
 same runs. The verdict of that run is SIGNOFF PASS: every binding row is met and every planted
-fault is caught. Two stretch rows are missed at one ss_cold sample each, INL (0.534 against
-0.5 LSB) and SFDR (54.90 against 55 dBc); an exact 8-bit converter sampled 50 times a period gives
-55.83 dBc, so the SFDR stretch row leaves the converter 0.83 dB. doc/datasheet.rst is generated
+fault is caught. The two stretch rows are met too, INL at 0.361 LSB and SFDR at 55.24 dBc (ss_cold
+samples 7 and 1); an exact 8-bit converter sampled 50 times a period gives 55.83 dBc, so the SFDR
+stretch row leaves the converter 0.83 dB. doc/datasheet.rst is generated
 from this run by `make datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Clocked code sequence, settled error from the endpoint line, typical | at most 1 | 0.039598 | LSB | tt | 0.039598 | 0.039598 | met on the schematic |
-| Clocked code sequence, settled error from the endpoint line | at most 1 | 0.11631 | LSB | ss_cold | 0.039598 | 0.11631 | met on the schematic |
-| Full-scale current, 256 endpoint LSBs | at least 1.9, at most 2.1 | 2.006 | mA | ff_hot | 1.9983 | 2.006 | met on the schematic |
-| DNL over all 255 code steps, with mismatch | at most 0.5 | 0.40662 | LSB | ss_cold sample 9 | 0.064484 | 0.40662 | met on the schematic |
-| INL against the endpoint line, with mismatch | at most 1 | 0.53376 | LSB | ss_cold sample 10 | 0.1025 | 0.53376 | met on the schematic |
-| INL against the endpoint line, with mismatch (stretch) | at most 0.5 | 0.53376 | LSB | ss_cold sample 10 | 0.1025 | 0.53376 | missed on the schematic (stretch) |
-| Full-scale current shift over 1.62 to 1.98 V | at most 0.5 | 0.11098 | LSB | ff_hot temp=85 | 0.052066 | 0.11098 | met on the schematic |
-| Full-scale to reference current ratio drift, -40 to 85 C | at most 1 | 0.21105 | % | ff_hot | 0.041642 | 0.21105 | met on the schematic |
-| Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 3.11 | ns | ss_hot | 2.7553 | 3.11 | met on the schematic |
-| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 3.4198 | ns | ss_hot | 2.8616 | 3.4198 | met on the schematic |
-| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 12.223 | pV·s | ff_hot | 7.8614 | 12.223 | met on the schematic |
-| Power at code 255 with the 50 MHz clock running, output current included | at most 9 | 8.0129 | mW | tt | 8.0129 | 8.0129 | met on the schematic |
-| Power-up, from the start of the supply ramp until a code that splits the ladder is within 0.5 LSB | at most 1000 | 623.17 | ns | ss_hot | 522.92 | 623.17 | met on the schematic |
-| Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 60.143 | deg | ff_hot | 60.143 | 76.796 | met on the schematic |
-| Model worst DNL against the transistors, same mismatch draw | at most 0.15 | 0.0026831 | LSB | ss_cold sample 4 | 8.5854e-05 | 0.0026831 | met on the schematic |
-| SFDR, 1 MHz sine at 50 MS/s, from the model (stretch) | at least 55 | 54.902 | dBc | ss_cold sample 9 | 54.902 | 56.434 | missed on the schematic (stretch) |
+| Clocked code sequence, settled error from the endpoint line, typical | at most 1 | 0.063755 | LSB | tt | 0.063755 | 0.063755 | met on the schematic |
+| Clocked code sequence, settled error from the endpoint line | at most 1 | 0.09248 | LSB | ss_cold | 0.063755 | 0.09248 | met on the schematic |
+| Full-scale current, 256 endpoint LSBs | at least 1.9, at most 2.1 | 2.0063 | mA | ff_hot | 1.9986 | 2.0063 | met on the schematic |
+| DNL over all 255 code steps, with mismatch | at most 0.5 | 0.33444 | LSB | ss_cold sample 3 | 0.097839 | 0.33444 | met on the schematic |
+| INL against the endpoint line, with mismatch | at most 1 | 0.36098 | LSB | ss_cold sample 7 | 0.098707 | 0.36098 | met on the schematic |
+| INL against the endpoint line, with mismatch (stretch) | at most 0.5 | 0.36098 | LSB | ss_cold sample 7 | 0.098707 | 0.36098 | met on the schematic (stretch) |
+| Full-scale current shift over 1.62 to 1.98 V | at most 0.5 | 0.10499 | LSB | ff_hot temp=85 | 0.038087 | 0.10499 | met on the schematic |
+| Full-scale to reference current ratio drift, -40 to 85 C | at most 1 | 0.21083 | % | ff_hot | 0.046095 | 0.21083 | met on the schematic |
+| Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 3.1723 | ns | ss_hot | 2.8552 | 3.1723 | met on the schematic |
+| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 3.9322 | ns | ss_hot | 3.2449 | 3.9322 | met on the schematic |
+| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 12.041 | pV·s | ff_hot | 7.8491 | 12.041 | met on the schematic |
+| Power at code 255 with the 50 MHz clock running, output current included | at most 9 | 8.0042 | mW | tt | 8.0042 | 8.0042 | met on the schematic |
+| Power-up, from the start of the supply ramp until a code that splits the ladder is within 0.5 LSB | at most 1000 | 600.6 | ns | ss_cold | 489.76 | 600.6 | met on the schematic |
+| Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 60.105 | deg | ff_hot | 60.105 | 74.145 | met on the schematic |
+| Model worst DNL against the transistors, same mismatch draw | at most 0.15 | 0.0030018 | LSB | ss_cold sample 7 | 1.1292e-05 | 0.0030018 | met on the schematic |
+| SFDR, 1 MHz sine at 50 MS/s, from the model (stretch) | at least 55 | 55.244 | dBc | ss_cold sample 1 | 55.244 | 56.525 | met on the schematic (stretch) |
 | Self-checking RTL bench against the reference model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Routing and DRC violations from the stock OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
@@ -77,40 +77,50 @@ bus's 750 uA standing sink, which flows into iout at every code.
 | Figure | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Zero-scale current, zero_scale_ma (mA) | 0.7499 | 0.7521 | 0.7510 | 0.7482 | function |
-| Worst bus offset change across a thermometer carry, carry_offset_mv (mV) | 0.0012 | 0.0017 | 0.0031 | 0.035 | linearity |
-| Bus offset at code 128 over ten samples, standard deviation (mV) | 0.43 | 0.43 | 0.42 | 0.44 | linearity |
-| Low-frequency loop gain, worse of codes 0 and 255, loop_gain_db (dB) | 81.9 | 80.6 | 70.0 | 79.7 | loop |
-| Error 5 ns after the clock edge, worse step, error_5ns_lsb (LSB) | | 0.101 | 0.123 | | step |
-| Skew of the thermometer current after the ladder current, 127 to 128 and back, skew_up_ps and skew_down_ps (ps) | -26, -20 | +2, -1 | -13, -18 | -27, -22 | glitch |
-| Output current noise density at 1 MHz, code 128, ten samples, noise_pa_rthz (pA/√Hz, .noise estimate) | 195 to 199 | 190 to 194 | 196 to 199 | 199 to 202 | linearity |
+| Worst bus offset change across a thermometer carry, carry_offset_mv (mV) | 0.0029 | 0.0020 | 0.0045 | 0.025 | linearity |
+| Bus offset at code 128 over ten samples, standard deviation (mV) | 0.46 | 0.47 | 0.47 | 0.47 | linearity |
+| Low-frequency loop gain, worse of codes 0 and 255, loop_gain_db (dB) | 78.4 | 76.2 | 75.7 | 77.4 | loop |
+| Error 5 ns after the clock edge, worse step, error_5ns_lsb (LSB) | | 0.165 | 0.185 | | step |
+| Skew of the thermometer current after the ladder current, 127 to 128 and back, skew_up_ps and skew_down_ps (ps) | -28, -20 | +1, -1 | -14, -19 | -29, -21 | glitch |
+| Output current noise density at 1 MHz, code 128, ten samples, noise_pa_rthz (pA/√Hz, .noise estimate) | 195 to 198 | 190 to 194 | 196 to 199 | 199 to 202 | linearity |
 
 Power-up is now taken at code 128, which splits the ladder, so it includes the start of the boost
 loop and the offset servo; the function bench presents that code from the start of the supply ramp
 and releases rst_n at 100 ns (Design notes, Power-up at a split code). The core configuration's run
-(`signoff run signoff/core.toml`, same CI run) gave SIGNOFF PASS with core_dnl at most 0.263 LSB
+(`signoff run signoff/core.toml`, same CI run) gave SIGNOFF PASS with core_dnl at most 0.026 LSB
 (ss_cold) and its three faults caught; the configuration of the converter caught the decoder
 fault.
 
 ## Cost of CI
 
-.ci/run on a clean clone of b3a094b, with HOME an empty folder and CI=true, took 43 min 50 s of
-wall time on 8 cores and 243 CPU-minutes (user and system time of the whole run, /usr/bin/time -v),
-against 67.6 min and 472 CPU-minutes before, and against the aim of 30 min and 150 CPU-minutes,
-which it misses (signoff/pending). For the first quarter of an hour two or three other simulations
-ran on the machine beside it. The minutes by bench below are the run folders' file times (from the
-deck written to the log's last line), summed over the runs; with eight simulations on eight cores
-an ngspice run takes about twice the CPU time that it takes alone, and the linearity bench's own
-count of ngspice CPU time is 122 of its 151 minutes.
+.ci/run on a clean clone of 3d40c59, with HOME an empty folder and CI=true, took 58 min 11 s of
+wall time on 8 cores and 342 CPU-minutes (user and system time of the whole run, /usr/bin/time -v),
+alone on the machine, against the aim of 30 min and 150 CPU-minutes, which it misses
+(signoff/pending). Both configurations gave SIGNOFF PASS, but the run failed at its last step, the
+datasheet, which read the dummies record without its new process column. With that mended,
+.ci/run on a clean clone of d3fc1d2 passed, in 93 min 52 s and 363 CPU-minutes while `make
+crossings` ran beside it; Results and the datasheet come from that run. The same command on b3a094b had taken 43 min 50 s and 243 CPU-minutes on an
+earlier machine. Most of the rise is the machine: on this one, alone and two corners at a time,
+`signoff sim signoff/core.toml linearity --corner tt,ss_cold` took 5 min 30 s of user time on
+52b6d9a and 5 min 28 s on the tree with the ladder's gate taps (487b1bb), while the core's linearity
+runs in CI took 4.7 min each here against 1.7 min in the b3a094b record. The gate taps cost the
+converter's sweep about a tenth: `signoff sim signoff/withstanddac.toml linearity --corner ss_cold
+--samples 0`, alone, counted 198 s of ngspice CPU time on 52b6d9a and 221 s on 3d40c59. The minutes
+by bench below are the run folders' file times (from the deck written to the log's last line),
+summed over the runs; with eight simulations on eight cores an ngspice run takes about twice the
+CPU time that it takes alone, and the linearity bench's own count of ngspice CPU time is 167 of its
+168 minutes. The folders of the three core faults' own builds (20 min) hold their runs and are left
+out.
 
 | Bench | Runs | Minutes | Each |
 |---|---|---|---|
-| linearity (withstanddac), sweep and model | 40 | 151 | 3.8 |
-| glitch | 4 | 46 | 11.4 |
-| function | 4 | 38 | 9.4 |
-| linearity (core), with its two faults | 12 | 21 | 1.7 |
-| step | 2 | 14 | 6.9 |
-| power | 1 | 3.5 | 3.5 |
-| tempco, supply, flow, loop, logic, decoder fault | 23 | 4.4 | |
+| linearity (withstanddac), sweep and model | 40 | 168 | 4.2 |
+| glitch | 4 | 49 | 12.2 |
+| linearity (core), with its two faults | 12 | 56 | 4.7 |
+| function | 4 | 42 | 10.4 |
+| step | 2 | 15 | 7.3 |
+| power | 1 | 3.6 | 3.6 |
+| tempco, supply, flow, loop, logic, decoder fault | 23 | 6.7 | |
 
 The static sweep is held by ngspice's HSPICE compatibility (ngbehavior=hsa, which signoff sets),
 under which every one of the 256 codes is solved from scratch by gmin stepping at about 285 Newton
@@ -120,18 +130,18 @@ default maximum step, because no larger one leaves its skews within 1 % (Design 
 step of the clocked benches).
 
 The crossings of the specification's ranges that the locked corners leave out (slow process with
-low passives, fast process hot at low supply, fast process with high passives, and skewed process
-cold) were run once outside CI by `make crossings`; doc/crossings.rst gives their figures. That run
-predates the reset synchroniser, the routed logic netlist in the benches, the longer servo pair and
-the function bench's power-up at code 128, and has not been repeated on this tree.
+low passives, fast process hot at low supply, fast process with high passives, and the two skewed
+processes at low supply, fast nmos with slow pmos cold and slow nmos with fast pmos hot) were run outside CI by `make
+crossings` on 3d40c59; doc/crossings.rst gives their figures. Every binding row holds at every
+crossing.
 
 ## Drawn core
 
 The core level, dac_core, is drawn by layout/dac_core.py with klayout.db (`make layout`, which
 writes build/layout/dac_core.gds). The script reads every device size and the ladder's connections
 from the subcircuits in cells/, so a change of size in a schematic moves the drawing with it. From
-the bottom, the core holds the ladder's resistors, its always-on dummy switches, the five ladder
-pairs, the unit array and the seven thermometer pairs; doc/layout.png shows it.
+the bottom, the core holds the ladder's resistors, its always-on dummy switches, the poly string
+that sets the dummies' gates with its current sink, the five ladder pairs, the unit array and the seven thermometer pairs; doc/layout.png shows it.
 
 ![dac_core](doc/layout.png)
 
@@ -149,16 +159,16 @@ point-mirror place in the upper two, which puts the centroid of every R and 2R a
 centre. Ladder nets run on 1.6 um met3 tracks and met4 spines, because a few ohms of wire in an
 arm are a visible error in its weight. Each switch pair is mirrored about its common source.
 
-| Check, `signoff run signoff/core.toml` by .ci/run on 2026-12-26 (commit b3a094b) | Result |
+| Check, `signoff run signoff/core.toml` by .ci/run on 2026-12-26 (commit d3fc1d2) | Result |
 |---|---|
 | drc, KLayout deck and Magic full rules | no violation |
 | lvs | match |
 | pex | extracted, capacitance only |
-| core_dnl at tt, ss_cold, ss_hot, ff_hot, nominal devices (at most 0.5 LSB) | 0.012, 0.263, 0.137, 0.041 LSB |
+| core_dnl at tt, ss_cold, ss_hot, ff_hot, nominal devices (at most 0.5 LSB) | 0.0091, 0.0258, 0.0242, 0.0071 LSB |
 | strapped_cascode fault (one unit's cascode gate on vbn in the drawing) | caught by lvs |
 | single_size_dummy fault (series dummy next to the ladder input at branch size) | caught by core_dnl |
 | swapped_driver fault (outputs of one thermometer driver swapped) | caught by core_dnl |
-| Area | 94.3 um x 362.2 um, 34143 um2 |
+| Area | 94.8 um x 396.5 um, 37570 um2 |
 
 The verdict of that run is SIGNOFF PASS.
 
@@ -334,8 +344,10 @@ configuration in signoff/, and last builds the datasheet from those runs into bu
 `make datasheet` writes doc/datasheet.rst and its plots from the runs in build/signoff (or
 RUNS=folder). `make sim BENCH=glitch CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the
 benches at the crossings of doc/crossings.rst, outside CI. `make dummies`, also outside CI, runs
-the ladder with and without its dummy switches over supply and temperature and writes
-doc/dummies.csv.
+the ladder with and without its dummy switches over process, supply and temperature and writes
+doc/dummies.csv. `make seeds`, outside CI, runs the linearity bench with 30 mismatch samples at tt
+and ss_cold and writes doc/seeds.csv and doc/seed_steps.csv (Design notes, Thirty seeds at tt and
+ss_cold); it took 58 minutes of wall time on 8 cores.
 
 The logic has its own testbenches in tests/logic/, run in Icarus by the logic bench (`make
 logic-bench`, or `signoff sim signoff/withstanddac.toml logic` after `make logic`). The
@@ -372,9 +384,9 @@ which also names every part that is not built yet.
 | cells/ | One hand-written SPICE subcircuit per block, the core level dac_core, the level dac_analog with every analog block, and the top level withstanddac |
 | rtl/ | dac_logic.sv |
 | benches/ | ngspice decks, one per bench, their shared static and clocked fixtures, the linearity bench's transient fixture, and the configurations of `make crossings` and `make dummies` |
-| withstanddac/ | Extractors run as the decks' post scripts, the linearity bench and the model, the logic bench, the flow reader, the datasheet generator and its plots, the dummies script, and the script that types the gate netlist into SPICE |
+| withstanddac/ | Extractors run as the decks' post scripts, the linearity bench and the model, the logic bench, the flow reader, the datasheet generator and its plots, the dummies and seeds scripts, and the script that types the gate netlist into SPICE |
 | tests/ | pytest, with written cases in tests/cases/, deliberate test bugs in tests/faults/ and the logic testbenches in tests/logic/ |
 | layout/ | The klayout.db script that draws the core, and the script of its picture (`make layout-png`) |
 | flow/ | The logic's OpenROAD flow configuration, constraints, hooks and run script (`make flow`) |
 | signoff/ | The locked limits, the configurations and the pending list |
-| doc/ | Datasheet and its plots, design review table, design notes, the crossings' figures, the dummies record and the picture of the drawn core |
+| doc/ | Datasheet and its plots, design review table, design notes, the crossings' figures, the dummies record, the thirty-seed record and the picture of the drawn core |
