@@ -15,7 +15,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from .records import RecordError
-from . import plots
+from . import dummies, plots
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -43,7 +43,7 @@ PARAMETERS = [
     ("Model DNL against transistors", "model_agreement", "same mismatch draw, 10 samples a corner", "LSB", "model"),
 ]
 
-DUMMY_COLUMNS = {"ladder": "Ladder", "process": "Process", "supply_v": "Supply (V)", "temperature_c": "Temperature (C)",
+DUMMY_HEADINGS = {"ladder": "Ladder", "process": "Process", "supply_v": "Supply (V)", "temperature_c": "Temperature (C)",
                  "dnl_16_lsb": "DNL 15 to 16 (LSB)", "ladder_dnl_lsb": "Worst ladder step (LSB)",
                  "ladder_step": "At step", "carry_dnl_lsb": "DNL 31 to 32 (LSB)"}
 LADDERS = {"with_dummies": "as drawn", "dummies_shorted": "dummies shorted"}
@@ -198,10 +198,10 @@ def dummies_table():
         raise RecordError(f"{path}: no record of the ladder with and without dummies (make dummies)")
     lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
     reader = list(csv.reader(lines))
-    if reader[0] != list(DUMMY_COLUMNS):
-        raise RecordError(f"{path}: columns {reader[0]}, where {list(DUMMY_COLUMNS)} are expected")
+    if reader[0] != list(dummies.COLUMNS):
+        raise RecordError(f"{path}: columns {reader[0]}, where {list(dummies.COLUMNS)} are expected")
     rows = [[LADDERS.get(row[0], row[0]), *row[1:]] for row in reader[1:]]
-    return table(list(DUMMY_COLUMNS.values()), rows)
+    return table([DUMMY_HEADINGS[column] for column in dummies.COLUMNS], rows)
 
 
 def write(runs, doc):
