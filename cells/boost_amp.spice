@@ -22,7 +22,7 @@ XMFL foldl dl vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.74 as=1.74 p
 XMFR foldr dl vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ as XMFL
 XMCL dl ncg foldl vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 40 uA cascode near weak inversion
 XMCR first ncg foldr vssa sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ as XMCL
-XMPL dl pcg tl vdda sky130_fd_pr__pfet_01v8_lvt L=0.5 W=96 nf=12 ad=16.24 as=16.24 pd=116.06 ps=116.06 $ wide for 0.15 to 0.18 V of vdsat when hot, so it stays saturated with first 0.34 V under a 1.62 V supply
+XMPL dl pcg tl vdda sky130_fd_pr__pfet_01v8_lvt L=0.5 W=96 nf=12 ad=16.24 as=16.24 pd=116.06 ps=116.06 $ wide, near weak inversion: 0.12 to 0.13 V of vdsat at fs, 1.62 V, 85 C, so it and its top source stay saturated with first 0.53 V under the supply
 XMPR first pcg tr vdda sky130_fd_pr__pfet_01v8_lvt L=0.5 W=96 nf=12 ad=16.24 as=16.24 pd=116.06 ps=116.06 $ as XMPL
 XMTL tl ptg vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=144 nf=16 ad=23.49 as=23.49 pd=167.22 ps=167.22 $ 40 uA at low density for 0.11 V of vdsat, hence its own diode
 XMTR tr ptg vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=144 nf=16 ad=23.49 as=23.49 pd=167.22 ps=167.22 $ as XMTL

@@ -802,7 +802,7 @@ At slow nmos, fast pmos, 1.62 V and 85 C, a crossing that the four locked corner
 gain at code 255 (54.9 dB at code 0) against 70 to 82 dB at the four corners. An operating point of
 the same netlist at code 255 showed the output-side pmos fold cascode (XMPR, L = 0.5 um, W = 8 um)
 in triode: 0.20 V across it against 0.44 V of vdsat. Its gate came from a narrow lvt diode that ran
-at 0.68 V of vdsat, and the node first sat only 0.34 V under a supply of 1.62 V at that corner,
+at 0.68 V of vdsat, and the node first sat only 0.51 V under a supply of 1.62 V at that corner,
 shared between that cascode and its top source (0.31 V across, 0.20 V of vdsat).
 
 The pmos cascodes are now 96 um wide (nf = 12), near weak inversion at 0.13 V of vdsat at that
