@@ -852,3 +852,12 @@ the resistors. The finding's run gave 0.08 to 0.09 LSB of sigma at ss_cold; that
 repeated on the earlier tree here, so whether the dummies, whose overdrive at ss_cold is now the
 switches' 0.20 to 0.24 V rather than 0.28 V, add to the sigma is not shown. The target stands in
 signoff/pending with these figures.
+
+Dummies record in the datasheet
+-------------------------------
+
+.ci/run on a clean clone of 3d40c59 gave SIGNOFF PASS on both configurations and then failed at its
+last step: the datasheet generator refused doc/dummies.csv, whose new process column its own copy of
+the record's columns did not have, and no test read the committed record. The columns are now one
+list in withstanddac/dummies.py that the writer and the datasheet both use, and
+tests/test_datasheet.py reads the committed record. .ci/run on a clean clone of d3fc1d2 passed.

@@ -99,13 +99,15 @@ alone on the machine, against the aim of 30 min and 150 CPU-minutes, which it mi
 (signoff/pending). Both configurations gave SIGNOFF PASS, but the run failed at its last step, the
 datasheet, which read the dummies record without its new process column. With that mended,
 .ci/run on a clean clone of d3fc1d2 passed, in 93 min 52 s and 363 CPU-minutes while `make
-crossings` ran beside it; Results and the datasheet come from that run. The same command on b3a094b had taken 43 min 50 s and 243 CPU-minutes on an
-earlier machine. Most of the rise is the machine: on this one, alone and two corners at a time,
-`signoff sim signoff/core.toml linearity --corner tt,ss_cold` took 5 min 30 s of user time on
-52b6d9a and 5 min 28 s on the tree with the ladder's gate taps (487b1bb), while the core's linearity
-runs in CI took 4.7 min each here against 1.7 min in the b3a094b record. The gate taps cost the
-converter's sweep about a tenth: `signoff sim signoff/withstanddac.toml linearity --corner ss_cold
---samples 0`, alone, counted 198 s of ngspice CPU time on 52b6d9a and 221 s on 3d40c59. The minutes
+crossings` ran beside it; Results and the datasheet come from that run. The same command on
+b3a094b had taken 43 min 50 s and 243 CPU-minutes on an earlier machine. Most of the rise is the
+machine: on this one, with the three trees run side by side (six simulations on 8 cores), `signoff
+sim signoff/core.toml linearity --corner tt,ss_cold` took 5 min 30 s of user time on 52b6d9a and
+5 min 28 s on the tree with the ladder's gate taps (487b1bb), while the core's linearity runs in CI
+took 4.7 min each here against 1.7 min in the b3a094b record. The gate taps cost the converter's
+sweep about a tenth: `signoff sim signoff/withstanddac.toml linearity --corner ss_cold --samples 0`,
+the same three trees side by side, counted 198 s of ngspice CPU time on 52b6d9a and 221 s on
+3d40c59. The minutes
 by bench below are the run folders' file times (from the deck written to the log's last line),
 summed over the runs; with eight simulations on eight cores an ngspice run takes about twice the
 CPU time that it takes alone, and the linearity bench's own count of ngspice CPU time is 167 of its
