@@ -861,3 +861,150 @@ last step: the datasheet generator refused doc/dummies.csv, whose new process co
 the record's columns did not have, and no test read the committed record. The columns are now one
 list in withstanddac/dummies.py that the writer and the datasheet both use, and
 tests/test_datasheet.py reads the committed record. .ci/run on a clean clone of d3fc1d2 passed.
+
+Continued static sweeps
+-----------------------
+
+Under ngbehavior=hsa, which signoff sets so that the kit reads, ngspice's .dc solves every point
+from scratch by gmin stepping, so the linearity deck paid about 285 Newton iterations for each of
+its 256 codes (Cost of the static sweep). The flag is read again whenever ngspice reads a file, so
+the linearity, supply and tempco decks now unset it in their .control, after the netlist and the kit
+have been read, and read a one-line command file (`*ng_script`, written by the deck itself into
+its run folder); each .dc then starts every point from the point before. A continued point stops
+as soon as its tolerances are met, so the decks tighten them first to reltol=1e-6, abstol=1e-14 and
+vntol=1e-9; with looser settings a continued sweep at ss_cold was 2.7e-9 A off. The linearity
+bench's sweep deck is benches/linearity.sp, so it continues too; its blocks deck solves five
+operating points and a .noise and has no sweep.
+
+The comparison reran the decks that the CI run of d3fc1d2 wrote (circuits as now), mismatch sample
+9 for the converter's linearity bench and nominal devices for the core configuration, the supply
+deck at each of its three temperatures and the tempco deck, each as CI ran it and with the lines
+above, directly with ngspice, eight runs at a time on 8 cores, as CI runs them. The runs as CI ran
+them gave CI's records exactly. The difference is the largest over every code (or supply or
+temperature point) of the current in the load, and of the reference current for tempco. CPU is user
+and system time of the ngspice run, summed over the three supply decks. Gmin counts the points
+solved by gmin stepping, the first point of each sweep included.
+
+.. list-table:: Continued static sweeps against the decks of d3fc1d2
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Largest difference (A)
+     - CPU before (s)
+     - CPU after (s)
+     - Gmin before, after
+   * - converter linearity, sample 9
+     - tt
+     - 7.0e-13
+     - 172.1
+     - 45.6
+     - 256, 29
+   * -
+     - ss_cold
+     - 3.4e-10
+     - 224.2
+     - 95.0
+     - 256, 62
+   * -
+     - ss_hot
+     - 4.1e-12
+     - 131.4
+     - 16.7
+     - 256, 13
+   * -
+     - ff_hot
+     - 3.0e-10
+     - 150.8
+     - 67.6
+     - 256, 55
+   * - core linearity, nominal
+     - tt
+     - 2.0e-13
+     - 185.3
+     - 42.5
+     - 256, 28
+   * -
+     - ss_cold
+     - 4.5e-10
+     - 198.2
+     - 77.7
+     - 256, 45
+   * -
+     - ss_hot
+     - 2.0e-13
+     - 135.6
+     - 24.7
+     - 256, 16
+   * -
+     - ff_hot
+     - 5.3e-12
+     - 177.8
+     - 61.2
+     - 256, 47
+   * - supply, -40, 25 and 85 C
+     - tt
+     - 2.0e-13
+     - 14.5
+     - 12.6
+     - 15, 6
+   * -
+     - ss_cold
+     - 2.0e-13
+     - 13.7
+     - 10.8
+     - 15, 5
+   * -
+     - ss_hot
+     - 2.0e-13
+     - 14.4
+     - 9.6
+     - 15, 5
+   * -
+     - ff_hot
+     - 1.0e-13
+     - 13.3
+     - 17.0
+     - 15, 8
+   * - tempco, codes 0 and 255
+     - tt
+     - 2.0e-13
+     - 38.9
+     - 8.2
+     - 52, 4
+   * -
+     - ss_cold
+     - 2.0e-13
+     - 36.8
+     - 5.6
+     - 52, 2
+   * -
+     - ss_hot
+     - 2.0e-13
+     - 32.1
+     - 4.6
+     - 52, 2
+   * -
+     - ff_hot
+     - 2.0e-13
+     - 35.9
+     - 11.0
+     - 52, 6
+
+Every point is within 4.5e-10 A (6e-5 LSB) of the sweep before, inside the 1e-9 A that was asked of
+it, so no corner keeps the old setting. The supply decks gain nothing: five points cost little
+beside reading the kit, and at ff_hot, -40 C the continued deck took 7.7 s against 4.8 s in one
+pair of runs and 4.3 s against 4.3 s at 25 C, which is the spread of CPU times with eight runs on
+the machine. They keep the continued sweep so that the three static decks solve alike.
+
+The codes that still fall back to gmin stepping are not spread evenly. At tt they follow the
+thermometer carries: a sweep from code 0 to 31 needed none, one from 0 to 35 fell back at 32, 33,
+34 and 35, and a sweep that starts afresh at 32 (or 33) ran to 40 without one, so after one point
+is solved from scratch the next few continued points fail too. Starting each thermometer segment
+afresh (eight .dc lines appending to one record) cut the tt sweep from 42.0 s to 35.1 s of CPU, but
+at ss_cold the fallbacks come every two to four codes inside a segment: in sample 9, sweeps from 224
+to 225 ... 252 fell back first at 230 and then once in every two to four codes, 10 points by gmin
+stepping from 224 to 255 with the first, whatever the tolerances (reltol 1e-5 or 1e-6, abstol
+1e-12 to 1e-14, vntol 1e-8 or 1e-9). With an itl2 of 50 or 200 in place of 15 the whole sweep still
+solved 61 points by gmin stepping, against 62. At ss_cold the segmented sweep took 95.7 s against 93.2 s, so the segments are not
+used.
