@@ -54,11 +54,19 @@ sim: logic
 pytest: python layout
 	$(PYTHON) -m pytest -q tests
 
+# both configurations at once, a quarter of the cores (at least one) for the core's and the rest
+# for the converter's, so that the core's runs end inside the converter's; each writes its own log,
+# shown when both have ended
+CORES := $(shell nproc)
+CORE_JOBS := $(shell n=$(CORES); j=$$((n / 4)); [ $$j -ge 1 ] || j=1; echo $$j)
+CONVERTER_JOBS := $(shell n=$(CORES); j=$$((n - n / 4)); [ $$j -ge 1 ] || j=1; echo $$j)
+
 signoff: logic layout
-	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@signoff run signoff/core.toml -j $(CORE_JOBS) > build/signoff-core.log 2>&1 & core=$$!; \
+	signoff run signoff/withstanddac.toml -j $(CONVERTER_JOBS) > build/signoff-withstanddac.log 2>&1 & converter=$$!; \
+	status=0; wait $$core || status=1; wait $$converter || status=1; \
+	cat build/signoff-core.log build/signoff-withstanddac.log; exit $$status
 
 # the datasheet and its plots, from the runs that `make signoff` leaves; CI writes them into build/
 RUNS ?= build/signoff

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by hand arithmetic on the kit's model cards,
 a second time later from the plan and the specification alone, and a third time on the converter as
 built, run again from a clean clone with its extractors and documents read for figures that could
-pass on bad input (R19 to R27). Each finding below was worked as
+pass on bad input (R19 to R27), and once more for the cost of CI (R28, R29). Each finding below was worked as
 a concrete failing case. The plan was fixed as shown and no limit of the specification was eased.
 The last column names the run that covers the finding; where that part is not built yet, the case
 stands in the pending list of signoff/pending.
@@ -263,3 +263,20 @@ stands in the pending list of signoff/pending.
      - core_dnl at the four corners (0.0071 to 0.0258 LSB with `signoff sim signoff/core.toml
        linearity`); `make dummies` at tt, ss and ff (doc/dummies.csv); `make seeds`, 30 seeds at tt
        and ss_cold (doc/seeds.csv, doc/seed_steps.csv)
+   * - R28
+     - minor
+     - signoff/pending held the ci-cost line under a key with no colon, which signoff treats as the
+       project's own and does not print, so the output of CI said nothing of the one unmet aim.
+     - .ci/run prints the whole of signoff/pending when it ends, whether the runs passed or failed.
+     - .ci/run's output on a clean clone
+   * - R29
+     - major
+     - The static sweep was the largest cost of CI: under signoff's ngbehavior=hsa, ngspice's .dc
+       solved each of the 256 codes from scratch by gmin stepping, and the linearity bench's 40 runs
+       took about half of the minutes that the run folders account for.
+     - The linearity, supply and tempco decks unset ngbehavior in their .control after the kit is
+       read, read a one-line `*ng_script` file, and tighten the tolerances to reltol=1e-6,
+       abstol=1e-14, vntol=1e-9, so each .dc continues from the point before (Design notes,
+       Continued static sweeps).
+     - the comparison in the design notes (every point within 4.5e-10 A at the four corners, sample 9
+       for the converter); the CPU-minutes of .ci/run in the README

@@ -341,8 +341,10 @@ and the tests, which are what CI runs, with
 Both install the Python packages of requirements.txt first. `make logic` places and routes the
 logic through the stock OpenROAD flow and types its netlist into SPICE. `make test` draws the
 core, runs pytest on the extractors, the model, the logic netlist typer, the logic bench, the flow
-reader, the datasheet generator and the placement of the drawn core, then `signoff run` on each
-configuration in signoff/, and last builds the datasheet from those runs into build/datasheet.
+reader, the datasheet generator and the placement of the drawn core, then `signoff run` on the
+two configurations in signoff/ at once (a quarter of the cores for the core's, the rest for the
+converter's, each into its own log in build/, printed when both have ended), and last builds the
+datasheet from those runs into build/datasheet. .ci/run then prints signoff/pending.
 `make datasheet` writes doc/datasheet.rst and its plots from the runs in build/signoff (or
 RUNS=folder). `make sim BENCH=glitch CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the
 benches at the crossings of doc/crossings.rst, outside CI. `make dummies`, also outside CI, runs
