@@ -6,30 +6,19 @@ tracks beside it, and spines join a net's tracks across channels.
 """
 
 import re
+import sys
 from collections import Counter, defaultdict
 from pathlib import Path
 
-import klayout.db as db
+from devices import (BAR_GAP, HEAD, PAD, ROOT, SD, STRIPE, Cell, alternate, instance_of, spread, subcircuit,
+                     width_of)
 
-ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "dac_core.gds"
 
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
-          "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-          "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-          "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "nsdm": (93, 44), "psdm": (94, 20),
-          "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20), "boundary": (235, 4)}
-
-# geometry, um
-SD = 0.33            # source or drain strip between gates
-PAD = 0.33           # poly pad and gate bar
-BAR_GAP = 0.34       # diffusion edge to gate bar, keeps the other net's gate ends 0.21 off the bar
-STRIPE = 0.26        # met1 from a contact to its track
+# wiring, um
 TRACK = 0.3          # met2 track width
 PITCH = 0.5          # track and spine pitch
-HEAD = 2.08          # poly resistor contact head beyond the body
 GAP = 0.6            # between resistor bodies
-ISLAND_GAP = 2.0     # between separate devices in one row
 
 # the output currents of up to seven units meet on these tracks
 WIDE = {"iout": 1.5, "dump": 1.5}
@@ -41,80 +30,13 @@ SLOT = 2.0           # pitch of met4 spines
 LADDER_SD = 0.9      # wider source and drain strips on the ladder switches, for the same reason
 STRAP = 2.0          # met1 from a resistor head down to its track
 
-# gate area is tagged with this GDS property, read back by the geometry test
-UNIT_PROPERTY = 1
 
-
-def subcircuit(name):
-    """(ports, [(instance, cell or model, nodes, sizes)]) of one subcircuit in cells/."""
-    text = (ROOT / "cells" / f"{name}.spice").read_text().replace("\n+", " ")
-    body = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends", text)[0].splitlines()
-    elements = []
-    for line in body[1:]:
-        words = line.split("$")[0].split()
-        if words and words[0][0] in "xX":
-            nodes = [word for word in words[1:] if "=" not in word]
-            sizes = {key.lower(): float(value) for key, value in (word.split("=") for word in words if "=" in word)}
-            elements.append((words[0].lower(), nodes[-1], nodes[:-1], sizes))
-    return body[0].split()[2:], elements
-
-
-def instance_of(parent, cell):
-    """The name of the first instance of cell in parent, and {port of cell: net in parent}."""
-    ports, _ = subcircuit(cell)
-    for name, kind, nodes, _ in subcircuit(parent)[1]:
-        if kind == cell:
-            return name, dict(zip(ports, nodes))
-    raise SystemExit(f"no {cell} in {parent}")
-
-
-class Drawing:
+class Drawing(Cell):
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell("dac_core")
-        self.layer = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+        super().__init__("dac_core")
         self.y = 0.0
         self.channels = []                    # {net: track y}
         self.vias = defaultdict(list)         # (channel, net): [x]
-        self.right = 0.0
-
-    def box(self, layer, x1, y1, x2, y2, tag=None):
-        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        shape = db.Box(*(round(value / 0.005) * 5 for value in (shape.left, shape.bottom, shape.right, shape.top)))
-        if tag is None:
-            self.cell.shapes(self.layer[layer]).insert(shape)
-        else:
-            self.cell.shapes(self.layer[layer]).insert(shape, self.layout.properties_id({UNIT_PROPERTY: tag}))
-        self.right = max(self.right, shape.right * 0.001)
-
-    def square(self, layer, x, y, size):
-        x, y = round(x / 0.005) * 0.005, round(y / 0.005) * 0.005
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def column(self, layer, x, y1, y2, size, space):
-        """Cuts of one size in a column from y1 to y2, centred."""
-        count = max(1, int((y2 - y1 - size) / (size + space)) + 1)
-        start = (y1 + y2) / 2 - (count * (size + space) - space) / 2
-        for k in range(count):
-            self.box(layer, x - size / 2, start + k * (size + space), x + size / 2, start + k * (size + space) + size)
-
-    def array(self, layer, x1, y1, x2, y2, size, space, margin_x, margin_y):
-        """Cuts filling a rectangle, margin_x and margin_y inside its edges."""
-        count_x = max(1, int((x2 - x1 - 2 * margin_x - size) / (size + space) + 1e-6) + 1)
-        count_y = max(1, int((y2 - y1 - 2 * margin_y - size) / (size + space) + 1e-6) + 1)
-        for i in range(count_x):
-            for j in range(count_y):
-                self.square(layer, (x1 + x2) / 2 + (i - (count_x - 1) / 2) * (size + space),
-                            (y1 + y2) / 2 + (j - (count_y - 1) / 2) * (size + space), size)
-
-    def stack(self, x1, y1, x2, y2):
-        """met1 down on met3 over a rectangle, through arrays of via and via2."""
-        self.array("via", x1, y1, x2, y2, 0.15, 0.17, 0.055, 0.085)
-        middle = (x1 + x2) / 2
-        x1, x2 = min(x1, middle - 0.2), max(x2, middle + 0.2)
-        self.box("met2", x1, y1, x2, y2)
-        self.array("via2", x1, y1, x2, y2, 0.2, 0.2, 0.085, 0.085)
 
     # channels and wiring
 
@@ -143,16 +65,6 @@ class Drawing:
             self.square("via", x, track, 0.15)
         self.vias[channel, net].append((x - max(width / 2, 0.2), x + max(width / 2, 0.2)))
 
-    def contact(self, x, y, poly=True):
-        """Poly pad or li up to met1 at one point."""
-        if poly:
-            self.square("poly", x, y, PAD)
-            self.square("licon", x, y, 0.17)
-            self.square("npc", x, y, 0.37)
-            self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-        self.square("mcon", x, y, 0.17)
-        self.box("met1", x - STRIPE / 2, y - 0.145, x + STRIPE / 2, y + 0.145)
-
     def finish(self, ports):
         """Spines for nets on more than one channel, tracks, labels and the boundary.
 
@@ -167,8 +79,9 @@ class Drawing:
         start = self.right + 1.0
         spines = {net: start + PITCH * k for k, net in enumerate(net for net in shared if net not in heavy)}
         taken = []
-        for net in sorted(heavy, key=lambda net: min(seen[net])):
-            ends = [end for channel in seen[net] for end in self.vias[channel, net]]
+        # by first channel and then by name, never in a set's order, which follows the string-hash seed
+        for net in sorted(heavy, key=lambda net: (min(seen[net]), net)):
+            ends = [end for channel in sorted(seen[net]) for end in self.vias[channel, net]]
             want = round(sum(a + b for a, b in ends) / len(ends) / 2 / 0.005) * 0.005
             ys = [self.channels[channel][net][0] for channel in seen[net]]
             low, high = min(ys) - HEAVY, max(ys) + HEAVY
@@ -203,90 +116,14 @@ class Drawing:
         for net in ports:
             if net in spines and net not in heavy:
                 y = min(self.channels[channel][net][0] for channel in seen[net])
-                self.cell.shapes(self.layer["met1_label"]).insert(db.DText(net, spines[net], y))
+                self.label("met1", net, spines[net], y)
             elif seen[net]:
                 channel = min(seen[net])
                 y, _, wide = self.channels[channel][net]
-                self.cell.shapes(self.layer["met3_label" if wide else "met2_label"]).insert(
-                    db.DText(net, max(b for _, b in self.vias[channel, net]) - 0.2, y))
+                self.label("met3" if wide else "met2", net, max(b for _, b in self.vias[channel, net]) - 0.2, y)
             else:
                 raise SystemExit(f"port {net} is not drawn")
-        extent = self.cell.dbbox()
-        self.box("boundary", extent.left, extent.bottom, extent.right, extent.top)
-
-    # devices
-
-    def mos(self, x0, y0, length, width, tokens, lvt, tags=None, stacks=False, sd=SD):
-        """One diffusion: tokens alternate source or drain nets and gate nets, from the left.
-
-        The first gate net is joined by a poly bar below the diffusion with its pad at the left end,
-        the second by a bar above with its pad at the right end. With stacks, every vssa strip is
-        also joined through via stacks to a met3 sheet above. Strips of sd 0.6 or more get two
-        columns of contacts. Returns [(x, y, net, stripe width)] to connect.
-        """
-        strips, gates = tokens[0::2], tokens[1::2]
-        right = x0 + len(gates) * length + len(strips) * sd
-        columns = [-0.17, 0.17] if sd >= 0.6 else [0]
-        self.box("diff", x0, y0, right, y0 + width)
-        self.box("nsdm", x0 - 0.125, y0 - 0.125, right + 0.125, y0 + width + 0.125)
-        if lvt:
-            self.box("lvtn", x0 - 0.18, y0 - 0.18, right + 0.18, y0 + width + 0.18)
-        found = []
-        for k, net in enumerate(strips):
-            x = x0 + sd / 2 + k * (length + sd)
-            self.box("li", x + columns[0] * 36 / 34 - 0.085, y0, x + columns[-1] * 36 / 34 + 0.085, y0 + width)
-            for offset in columns:
-                self.column("licon", x + offset, y0 + 0.08, y0 + width - 0.08, 0.17, 0.17)
-                self.column("mcon", x + offset * 36 / 34, y0 + 0.08, y0 + width - 0.08, 0.17, 0.19)
-            found.append((x, y0, net, sd - 0.1 if len(columns) > 1 else STRIPE))
-            for level in range(3 if stacks and net == "vssa" else 0):
-                y = y0 + width * (level + 1) / 4
-                self.square("via", x, y, 0.15)
-                self.square("met2", x, y, 0.4)
-                self.square("via2", x, y, 0.2)
-
-        # gates and their bars
-        bars = list(dict.fromkeys(gates))
-        if len(bars) > 2:
-            raise SystemExit(f"more than two gate nets in one device: {bars}")
-        low, high = y0 - BAR_GAP - PAD, y0 + width + BAR_GAP + PAD
-        ends = defaultdict(list)
-        for k, net in enumerate(gates):
-            x = x0 + sd + k * (length + sd)
-            tag = tags[k] if tags else None
-            if net == bars[0]:
-                self.box("poly", x, low, x + length, y0 + width + 0.13, tag)
-            else:
-                self.box("poly", x, y0 - 0.13, x + length, high, tag)
-            ends[net] += [x, x + length]
-        pad = x0 - 0.6
-        self.box("poly", pad - PAD / 2, low, max(ends[bars[0]]), low + PAD)
-        self.contact(pad, low + PAD / 2)
-        found.append((pad, low + PAD / 2, bars[0], STRIPE))
-        if len(bars) == 2:
-            pad = right + 0.6
-            self.box("poly", min(ends[bars[1]]), high - PAD, pad + PAD / 2, high)
-            self.contact(pad, high - PAD / 2)
-            found.append((pad, high - PAD / 2, bars[1], STRIPE))
-        return found
-
-    def resistor(self, x, y, width, length):
-        """A res_high_po body from y to y + length, centred on x, with its two contact heads.
-
-        Returns the bottom and top contact points.
-        """
-        self.box("poly", x - width / 2, y - HEAD, x + width / 2, y + length + HEAD)
-        self.box("polyres", x - width / 2, y, x + width / 2, y + length)
-        slots = int((width - 0.6) / 0.71) + 1
-        for bottom in (y - HEAD, y + length - 0.08):
-            for k in range(slots):
-                slot = x + (k - (slots - 1) / 2) * 0.71
-                self.box("licon", slot - 0.095, bottom + 0.08, slot + 0.095, bottom + 2.08)
-            self.box("li", x - width / 2, bottom, x + width / 2, bottom + 2.16)
-            for k in range(int((width - 0.3) / 0.36)):
-                self.column("mcon", x + (k - (int((width - 0.3) / 0.36) - 1) / 2) * 0.36, bottom, bottom + 2.16, 0.17, 0.19)
-            self.box("met1", x - width / 2 + 0.03, bottom, x + width / 2 - 0.03, bottom + 2.16)
-        return (x, y - HEAD / 2), (x, y + length + HEAD / 2)
+        self.outline()
 
     # rows
 
@@ -306,13 +143,7 @@ class Drawing:
         left = min(device[0] for device in devices) - 1.0
         right = max(x + width_of(tokens, length, sd) for x, length, _, tokens, _, _ in devices) + 1.2
         tap = centre + width / 2 + BAR_GAP + PAD + 0.35
-        self.box("tap", left, tap, right + 0.3, tap + 0.41)
-        self.box("psdm", left - 0.125, tap - 0.125, right + 0.425, tap + 0.535)
-        self.box("li", left, tap + 0.12, right + 0.3, tap + 0.29)
-        for k in range(int((right - left) / 0.5)):
-            self.square("licon", left + 0.25 + 0.5 * k, tap + 0.205, 0.17)
-        self.contact(right, tap + 0.205, poly=False)
-        found.append((right, tap + 0.205, "vssa", STRIPE))
+        found.append((*self.tap(left, right, tap), "vssa", STRIPE))
 
         self.y = tap + 0.41 + 0.3
         top = self.y + 0.7 + PITCH * tracks
@@ -336,23 +167,14 @@ class Drawing:
                 self.resistor(x, y, width, length)
                 self.connect(x + (width / 4 if k else 0), y - HEAD / 2, bottom, channel, strap)
             left, right = min(x for x, _, _ in row) - width / 2, max(x for x, _, _ in row) + width / 2
-            for layer, margin in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.095)):
-                self.box(layer, left - margin, y - HEAD - margin, right + margin, y + length + HEAD + margin)
+            self.resistor_implants(left, right, y - HEAD, y + length + HEAD)
             self.y = y + length + HEAD + 0.6
             upper = rows[k + 1] if k + 1 < len(rows) else []
             channel = self.channel([top for _, _, top in row] + [bottom for _, bottom, _ in upper], heavy)
             for x, _, top in row:
                 self.connect(x - (width / 4 if upper else 0), y + length + HEAD / 2, top, channel, strap)
 
-def alternate(drain, gate, source, fingers):
-    """Tokens of one device of several fingers, drains at the ends."""
-    tokens = [drain]
-    for k in range(fingers):
-        tokens += [gate, source if k % 2 == 0 else drain]
-    return tokens
-
-
-def main():
+def main(path=GDS):
     ports, core = subcircuit("dac_core")
     units = {name: nodes for name, kind, nodes, _ in core if kind == "unit_cell"}
     _, unit_devices = subcircuit("unit_cell")
@@ -500,7 +322,7 @@ def main():
             drawing.mos_row(devices, max(source_width, cascode_width), tracks, stacks=True)
     reach = max(abs(x + side * width_of(tokens, length)) for devices in rows for x, length, _, tokens, _, _ in devices for side in (0, 1))
     drawing.box("met3", -reach, bottom, reach, drawing.y)
-    drawing.cell.shapes(drawing.layer["met3_label"]).insert(db.DText("vssa", 0, (bottom + drawing.y) / 2))
+    drawing.label("met3", "vssa", 0, (bottom + drawing.y) / 2)
 
     # thermometer switch pairs, each mirrored about its middle source strip
     if int(thermo["nf"]) % 2:
@@ -518,10 +340,9 @@ def main():
     drawing.mos_row(spread(devices))
 
     drawing.finish(ports)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(GDS))
+    drawing.write(path)
     box = drawing.cell.dbbox()
-    print(f"dac_core: {box.width():.2f} x {box.height():.2f} um, {GDS.relative_to(ROOT)}")
+    print(f"dac_core: {box.width():.2f} x {box.height():.2f} um, {path}")
 
 
 def unit_rows(fingers):
@@ -531,20 +352,5 @@ def unit_rows(fingers):
     return int(fingers) // 4
 
 
-def width_of(tokens, length, sd=SD):
-    return len(tokens[1::2]) * length + len(tokens[0::2]) * sd
-
-
-def spread(devices, sd=SD):
-    """Devices [(length, width, tokens, lvt, tags)] side by side, centred on x = 0."""
-    sizes = [width_of(tokens, length, sd) for length, _, tokens, _, _ in devices]
-    x = -(sum(sizes) + ISLAND_GAP * (len(sizes) - 1)) / 2
-    placed = []
-    for size, (length, width, tokens, lvt, tags) in zip(sizes, devices):
-        placed.append((x, length, width, tokens, lvt, tags))
-        x += size + ISLAND_GAP
-    return placed
-
-
 if __name__ == "__main__":
-    main()
+    main(Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else GDS)
