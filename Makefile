@@ -30,9 +30,11 @@ build/logic/dac_logic.spice: build/logic/dac_logic.v withstanddac/logic_spice.py
 logic-bench: build/logic/dac_logic.v
 	$(PYTHON) -m withstanddac.logic_bench --out build/logic-bench
 
-# the drawn core, always redrawn, since its sizes come from the subcircuits in cells/
+# the drawn blocks, always redrawn, since their sizes come from the subcircuits in cells/
+BLOCKS := dac_core
+
 layout: | build/python.stamp
-	$(PYTHON_EXE) layout/dac_core.py
+	@for block in $(BLOCKS); do echo "$(PYTHON_EXE) layout/$$block.py"; $(PYTHON_EXE) layout/$$block.py || exit 1; done
 
 # the committed picture of the core
 layout-png: layout

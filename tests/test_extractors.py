@@ -159,6 +159,7 @@ def test_error_at_5ns_takes_the_slower_step(case, slow):
     assert found[f"error_5ns_{fast}_lsb"] == pytest.approx(255 * math.exp(-6.25), rel=0.01)
     assert found["error_5ns_lsb"] == found[f"error_5ns_{slow}_lsb"]
     assert found[f"settle_{slow}_ns"] > found[f"settle_{fast}_ns"]
+    assert found["settle_ns"] == found[f"settle_{slow}_ns"]
 
 
 def test_step_that_never_moves_fails():

@@ -145,6 +145,7 @@ def step_figures(table):
         figures[f"settle_{name}_ns"] = settle * 1e9
         figures[f"error_5ns_{name}_lsb"] = early
     figures["error_5ns_lsb"] = max(figures["error_5ns_up_lsb"], figures["error_5ns_down_lsb"])
+    figures["settle_ns"] = max(figures["settle_up_ns"], figures["settle_down_ns"])
     return figures
 
 
