@@ -56,19 +56,22 @@ sim: logic
 pytest: python layout
 	$(PYTHON) -m pytest -q tests
 
-# both configurations at once, a quarter of the cores (at least one) for the core's and the rest
-# for the converter's, so that the core's runs end inside the converter's; each writes its own log,
-# shown when both have ended
+# the converter's configuration beside the drawn blocks' own, which run one after another on a quarter
+# of the cores (at least one) and end inside the converter's run; each writes its own log, shown
+# when all have ended
+BLOCK_CONFIGS := core out_stage boost_amp
 CORES := $(shell nproc)
-CORE_JOBS := $(shell n=$(CORES); j=$$((n / 4)); [ $$j -ge 1 ] || j=1; echo $$j)
+BLOCK_JOBS := $(shell n=$(CORES); j=$$((n / 4)); [ $$j -ge 1 ] || j=1; echo $$j)
 CONVERTER_JOBS := $(shell n=$(CORES); j=$$((n - n / 4)); [ $$j -ge 1 ] || j=1; echo $$j)
 
 signoff: logic layout
 	@mkdir -p build
-	@signoff run signoff/core.toml -j $(CORE_JOBS) > build/signoff-core.log 2>&1 & core=$$!; \
+	@(status=0; for config in $(BLOCK_CONFIGS); do \
+		signoff run signoff/$$config.toml -j $(BLOCK_JOBS) > build/signoff-$$config.log 2>&1 || status=1; \
+	done; exit $$status) & blocks=$$!; \
 	signoff run signoff/withstanddac.toml -j $(CONVERTER_JOBS) > build/signoff-withstanddac.log 2>&1 & converter=$$!; \
-	status=0; wait $$core || status=1; wait $$converter || status=1; \
-	cat build/signoff-core.log build/signoff-withstanddac.log; exit $$status
+	status=0; wait $$blocks || status=1; wait $$converter || status=1; \
+	for config in $(BLOCK_CONFIGS) withstanddac; do cat build/signoff-$$config.log; done; exit $$status
 
 # the datasheet and its plots, from the runs that `make signoff` leaves; CI writes them into build/
 RUNS ?= build/signoff

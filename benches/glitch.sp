@@ -22,14 +22,14 @@ rd0 low_source d0_source 1
 * the ladder's share of the pin current passes the out cascode and the thermometer share is the
 * rest; the drawn core's own devices have no schematic names once it is extracted
 .save v(xdut.t3) v(xdut.xanalog.obus) v(xdut.xanalog.dbus) i(vpin)
-.save @m.xdut.xanalog.xout.xmocas.msky130_fd_pr__nfet_01v8_lvt[id]
+.save v.xdut.xanalog.vocas#branch
 .control
 * the default maximum step stays, because any other, even a finer one, moves the skews by a few ps
 tran 10p 332n
 .include record.spice
 let t3 = v(xdut.t3)
 let bus_diff = v(xdut.xanalog.obus) - v(xdut.xanalog.dbus)
-let iladder = @m.xdut.xanalog.xout.xmocas.msky130_fd_pr__nfet_01v8_lvt[id]
+let iladder = i(v.xdut.xanalog.vocas)
 let ithermo = i(vpin) - iladder
 wrdata glitch.txt iload clk rst_n code t3 bus_diff ithermo iladder
 .endc

@@ -30,4 +30,4 @@ rb1 fall b1 100
 rb0 fall b0 100
 
 xdut t6 t5 t4 t3 t2 t1 t0 b4 b3 b2 b1 b0 iref pin cgate cgate vdda 0 dac_analog
-.save i(vpin) i(vload) v(xdut.obus) v(xdut.dbus) @m.xdut.xout.xmocas.msky130_fd_pr__nfet_01v8_lvt[id]
+.save i(vpin) i(vload) v(xdut.obus) v(xdut.dbus) v.xdut.vocas#branch

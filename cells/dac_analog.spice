@@ -25,8 +25,10 @@ xldrv0 b0 lp0 ln0 vdda vssa ladder_driver
 xcore gp6 gp5 gp4 gp3 gp2 gp1 gp0 gn6 gn5 gn4 gn3 gn2 gn1 gn0 lp4 lp3 lp2 lp1 lp0 ln4 ln3 ln2 ln1 ln0
 + iref vbc iout dump obus dbus vdda vssa dac_core
 
-* output stage; the top level joins ampout to cgate, the loop bench breaks it there
-xout iout dump obus dbus cgate vgd iref vbc vdda vssa out_stage
+* output stage; the top level joins ampout to cgate, the loop bench breaks it there. The benches
+* read the out cascode's current at vocas, since a drawn block's devices lose their names
+vocas iout ocas 0
+xout ocas dump obus dbus cgate vgd iref vbc vdda vssa out_stage
 xamp dbus obus ampout ibamp vdda vssa boost_amp
 
 * estimated wire loads until the blocks are drawn

@@ -292,11 +292,18 @@ def test_powerup_is_judged_at_the_split_code_against_its_settled_value():
     assert found["powerup_ns"] == pytest.approx(50 + 20 * math.log(6), abs=0.3)
 
 
+def test_powerup_peak_and_its_time():
+    found = transient.function_figures(function_table(CASES / "function_overshoot.txt"))
+    assert found["powerup_peak_ma"] == pytest.approx(0.25 + 227.6 * 7.8125e-3, rel=1e-4)
+    assert found["powerup_peak_ns"] == pytest.approx(50, abs=0.06)
+
+
 def test_function_command_prints_figures():
     done = run("transient", "function", CASES / "function_sequence.txt")
     assert done.returncode == 0
     assert printed(done.stdout) == pytest.approx({"error_lsb": 0.4, "full_scale_ma": 2.0, "zero_scale_ma": 0.25,
-                                                  "powerup_ns": 85.835, "samples": 24}, rel=1e-3)
+                                                  "powerup_ns": 85.835, "powerup_peak_ma": 0.25 + 127.6 * 7.8125e-3,
+                                                  "powerup_peak_ns": 310, "samples": 24}, rel=1e-3)
 
 
 @pytest.mark.parametrize("stop_ns", [95, 400, 788])

@@ -301,3 +301,26 @@ def test_ladder_carry_of_a_known_staircase(tmp_path):
     (tmp_path / "dummies_full.txt").unlink()
     with pytest.raises(RecordError):
         dummies.figures(tmp_path)
+
+
+def out_stage(name):
+    text = (ROOT / name).read_text()
+    return linearity_bench.subcircuits(text + "\n" + linearity_bench.connecting_level())
+
+
+def test_out_cascode_found_by_its_nets_in_the_schematic():
+    found = linearity_bench.cascode_fingers(out_stage("cells/out_stage.spice"))
+    assert found == ["@m.xdut.xout.xmocas.msky130_fd_pr__nfet_01v8_lvt[id]"]
+
+
+def test_out_cascode_fingers_found_by_their_nets_when_drawn():
+    found = linearity_bench.cascode_fingers(out_stage("tests/cases/out_stage_drawn.spice"))
+    assert found == [f"@m.xdut.xout.x{index}.msky130_fd_pr__nfet_01v8_lvt[id]" for index in (0, 1, 3)]
+
+
+def test_sense_source_must_carry_the_fingers_current():
+    # a finger whose drain and source came back swapped reads negative
+    point = {"out_cascode": 1.2e-3, "cascode_finger_0": 0.4e-3, "cascode_finger_1": -0.4e-3, "cascode_finger_2": 0.4e-3}
+    linearity_bench.check_sense({"full": point}, 3)
+    with pytest.raises(linearity_bench.BenchError, match="full: the out cascode's 2 fingers"):
+        linearity_bench.check_sense({"full": point}, 2)

@@ -39,6 +39,8 @@ PARAMETERS = [
     ("Power", "power", "code 255, 50 MHz clock, output current included, tt only", "mW", "converter"),
     ("Power-up time", "startup", "supply ramp start to code 128 within 0.5 LSB of its settled value, rst_n released at 100 ns", "ns",
      "converter"),
+    ("Output peak during power-up", ("function", "powerup_peak_ma"), "code 128 from the start of the supply ramp, rst_n released at 100 ns",
+     "mA", "converter"),
     ("Boost loop phase margin", "phase_margin", "codes 0 and 255", "deg", "converter"),
     ("Model DNL against transistors", "model_agreement", "same mismatch draw, 10 samples a corner", "LSB", "model"),
 ]

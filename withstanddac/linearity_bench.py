@@ -23,7 +23,11 @@ STEP_FIXTURE = ROOT / "benches" / "model_step.spice"
 SWEEP_DECK = ROOT / "benches" / "linearity.sp"
 UNIT_CELL = ROOT / "cells" / "unit_cell.spice"
 CORE = "dac_core"
-OUT_CASCODE = "@m.xdut.xout.xmocas.msky130_fd_pr__nfet_01v8_lvt[id]"
+OUT_CASCODE = "i(v.xdut.vocas)"
+OUT_STAGE, OUT_INSTANCE = "out_stage", "xout"
+# the out cascode by its nets in out_stage: gate, and the two ends of its channel
+OUT_CASCODE_NETS = ("vgo", "iout", "obus")
+SENSE_TOLERANCE = 1e-9
 
 # the load's top is lifted this far above the supply to read the output conductance
 LIFT = 0.1
@@ -34,8 +38,9 @@ NOISE_CODE = 128
 UP_EDGE, DOWN_EDGE, STOP = 1.05e-9, 8.05e-9, 15e-9
 SETTLED = 1e-9
 
-# devices whose mismatch draws every deck prints: the first and last of the order, and a ladder dummy between
-DRAWN = ("@m.xdut.xbias.xmin.msky130_fd_pr__nfet_01v8[delvto]", "@m.xdut.xamp.xks.msky130_fd_pr__nfet_01v8[delvto]")
+# devices whose mismatch draws every deck prints: one in the first block, one in the last that stays a
+# schematic, and a ladder dummy of the drawn core
+DRAWN = ("@m.xdut.xbias.xmin.msky130_fd_pr__nfet_01v8[delvto]", "@m.xdut.xldrv0.xmp4.msky130_fd_pr__pfet_01v8[delvto]")
 
 SIMULATION_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                               r"is not available|can't evaluate|undefined parameter|unable to open|transient op|"
@@ -125,6 +130,35 @@ def roles(devices):
     return found
 
 
+def fingers(devices, prefix, gate, first, second):
+    """Channel-current vectors of every kit nmos with this gate between these two nets, so a drawn block's
+    fingers (X0, X1 ...) are found as the schematic's one device is."""
+    found = []
+    for path, model_name, nets in devices:
+        if model_name.startswith("sky130_fd_pr__nfet") and len(nets) == 4:
+            drain, device_gate, source = map(plain, nets[:3])
+            if device_gate == gate and {drain, source} == {first, second}:
+                found.append(prefix + ".".join(path) + ".m" + model_name + "[id]")
+    return found
+
+
+def cascode_fingers(circuits):
+    if OUT_STAGE not in circuits:
+        raise BenchError(f"the netlist holds no {OUT_STAGE}")
+    found = fingers(list(flatten(circuits, OUT_STAGE)), f"@m.xdut.{OUT_INSTANCE}.", *OUT_CASCODE_NETS)
+    if not found:
+        raise BenchError(f"no device in {OUT_STAGE} with its gate on {OUT_CASCODE_NETS[0]} between {OUT_CASCODE_NETS[1]} and {OUT_CASCODE_NETS[2]}")
+    return found
+
+
+def check_sense(points, count):
+    """The sense source and the out cascode's fingers must carry one current at every operating point."""
+    for name, point in points.items():
+        total = sum(abs(point[f"cascode_finger_{index}"]) for index in range(count))
+        if abs(total - point["out_cascode"]) > SENSE_TOLERANCE:
+            raise BenchError(f"{name}: the out cascode's {count} fingers carry {total:.6e} A, its sense source {point['out_cascode']:.6e} A")
+
+
 def node_names(circuits, fixture, devices):
     """{plain name: ngspice node} of the core's nets, followed out through dac_analog to the fixture's xdut."""
     top = next((line.lower().split() for line in fixture.splitlines() if line.lower().startswith("xdut ")), None)
@@ -193,11 +227,12 @@ def blocks_fixture():
     return inline(STATIC_FIXTURE) + "\nvdda vdda 0 {vdd}\nhsense noise_sense 0 vload 1"
 
 
-def blocks_deck(setting, found, nets):
+def blocks_deck(setting, found, nets, cascode):
     probes = {f"v_{net}": f"v({nets[net]})" for net in PROBED_NETS}
     for role, members in found.items():
         probes |= {f"{role}_{index}": vector for index, vector in enumerate(members)}
     probes["out_cascode"] = OUT_CASCODE
+    probes |= {f"cascode_finger_{index}": vector for index, vector in enumerate(cascode)}
     probes["gate"] = f"v({nets['cgate']})"
     probes["load"] = "i(vload)"
     control = []
@@ -469,6 +504,7 @@ def run(environment):
     circuits = subcircuits(setting.netlist.read_text() + "\n" + connecting_level())
     devices = list(flatten(circuits, CORE))
     found, nets = roles(devices), node_names(circuits, blocks_fixture(), devices)
+    cascode = cascode_fingers(circuits)
     if missing := [net for net in PROBED_NETS if net not in nets]:
         raise BenchError(f"no net {', '.join(missing)} in {CORE}")
     supply = float(environment.get("SIGNOFF_VDD", "nan"))
@@ -479,7 +515,7 @@ def run(environment):
              "noise": "an estimate: ngspice .noise of the converter at code 128 with static inputs, having no periodic noise analysis"}
 
     started = time.time()
-    blocks_text, probes = blocks_deck(setting, found, nets)
+    blocks_text, probes = blocks_deck(setting, found, nets, cascode)
     simulate(setting, "blocks", blocks_text)
     simulate(setting, "step", step_deck(setting, found))
     characterised = time.time()
@@ -489,6 +525,7 @@ def run(environment):
 
     figures = linearity.figures(setting.folder / "linearity.txt")
     points = {name: operating_point(setting, name, probes) for name, _, _ in OPERATING_POINTS}
+    check_sense(points, len(cascode))
     record = parameters(points, found, noise_estimate(setting), timing(setting.folder / "step.txt"), about)
     model.write(record, setting.folder / "model_parameters.json")
     record = model.read(setting.folder / "model_parameters.json")

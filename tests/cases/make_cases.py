@@ -218,12 +218,12 @@ def main():
     sequence = [0, 255, 127, 128, 31, 32, 15, 16]
     errors = {127: 0.25, 128: -0.4, 31: 0.1, 32: -0.2, 15: 0.3, 16: -0.1}
 
-    def function_record(powerup_periods, tau, holds):
+    def function_record(powerup_periods, tau, holds, first=-3):
         codes = [128] * powerup_periods + [code for code, hold in zip(sequence, holds) for _ in range(hold)]
         settled = ZERO + (128 + errors[128]) * LSB
 
         def response(time):
-            current = np.where(time < 50e-9, ZERO * np.minimum(time / 20e-9, 1), settled - 3 * LSB * np.exp(-(time - 50e-9) / tau))
+            current = np.where(time < 50e-9, ZERO * np.minimum(time / 20e-9, 1), settled + first * LSB * np.exp(-(time - 50e-9) / tau))
             for index in range(powerup_periods, len(codes)):
                 current[time >= edge(index) + 1e-9] = ZERO + (codes[index] + errors.get(codes[index], 0)) * LSB
             return current
@@ -236,6 +236,9 @@ def main():
     write("function_unsettled.txt", function_record(15, 100e-9, [3] * 8),
           "the same with a time constant of 100 ns, still moving by 0.38 LSB over the last 5 periods of code 128")
     write("function_short_hold.txt", function_record(15, 20e-9, [3, 3, 2, 3, 3, 3, 3, 3]), "the same with code 127 held two periods")
+    write("function_overshoot.txt", function_record(15, 20e-9, [3] * 8, first=100),
+          "the same, but the power-up code starts 100 LSB over its settled value at 50 ns: peak 0.25 mA + 227.6 LSB "
+          "= 2.028 mA at 50 ns")
 
     # supply and temperature
     vdd = np.array([1.62, 1.71, 1.80, 1.89, 1.98])
