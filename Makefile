@@ -36,9 +36,15 @@ BLOCKS := dac_core
 layout: | build/python.stamp
 	@for block in $(BLOCKS); do echo "$(PYTHON_EXE) layout/$$block.py"; $(PYTHON_EXE) layout/$$block.py || exit 1; done
 
-# the committed picture of the core
+# the committed pictures of the drawn blocks
+PICTURES := dac_core:doc/layout.png:600x1200
+
 layout-png: layout
-	klayout -zz -r layout/picture.py -rd gds=build/layout/dac_core.gds -rd png=doc/layout.png
+	@for picture in $(PICTURES); do \
+		set -- $$(echo $$picture | tr : ' '); \
+		echo "klayout -zz -r layout/picture.py -rd gds=build/layout/$$1.gds -rd png=$$2 -rd size=$$3"; \
+		klayout -zz -r layout/picture.py -rd gds=build/layout/$$1.gds -rd png=$$2 -rd size=$$3 || exit 1; \
+	done
 
 # the logic through the stock OpenROAD flow at its slow and fast corners, into build/flow
 flow: | build/python.stamp
