@@ -1008,3 +1008,9 @@ stepping from 224 to 255 with the first, whatever the tolerances (reltol 1e-5 or
 1e-12 to 1e-14, vntol 1e-8 or 1e-9). With an itl2 of 50 or 200 in place of 15 the whole sweep still
 solved 61 points by gmin stepping, against 62. At ss_cold the segmented sweep took 95.7 s against 93.2 s, so the segments are not
 used.
+
+In CI the change took the linearity bench from 168 to 71 minutes of run folder time over its 40
+runs and the core's twelve linearity runs from 56 to 15 minutes. With the core's configuration run
+beside the converter's (`make test`), .ci/run on a clean clone of f3c978e took 32 min 19 s of wall
+time and 185.5 CPU-minutes, against 58 min 11 s and 342 CPU-minutes on 3d40c59, and every static
+row agreed with the run of d3fc1d2 to 1.3e-5 LSB (INL, ss_cold sample 9); DNL to 1e-7 LSB.

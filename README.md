@@ -35,7 +35,7 @@ a buf_8 so that the switch drivers see sharp edges of equal delay in both direct
 ## Results
 
 The figures below are printed in spec/table.md by `signoff run signoff/withstanddac.toml`
-(signoff 1.6c), run by .ci/run on a clean clone of commit d3fc1d2 on 2026-12-26, at tt, ss_cold,
+(signoff 1.6c), run by .ci/run on a clean clone of commit f3c978e on 2026-12-26, at tt, ss_cold,
 ss_hot and ff_hot with ten mismatch samples where a row has them. The drawn core (unit cells,
 ladder and switch pairs) is simulated as extracted from its layout, with capacitance only, and the
 other blocks (bias, drivers, boost amplifier, output stage and the logic's routed cells) as
@@ -49,21 +49,21 @@ from this run by `make datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Clocked code sequence, settled error from the endpoint line, typical | at most 1 | 0.063755 | LSB | tt | 0.063755 | 0.063755 | met on the schematic |
-| Clocked code sequence, settled error from the endpoint line | at most 1 | 0.09248 | LSB | ss_cold | 0.063755 | 0.09248 | met on the schematic |
-| Full-scale current, 256 endpoint LSBs | at least 1.9, at most 2.1 | 2.0063 | mA | ff_hot | 1.9986 | 2.0063 | met on the schematic |
+| Clocked code sequence, settled error from the endpoint line, typical | at most 1 | 0.062285 | LSB | tt | 0.062285 | 0.062285 | met on the schematic |
+| Clocked code sequence, settled error from the endpoint line | at most 1 | 0.091504 | LSB | ss_cold | 0.062285 | 0.091504 | met on the schematic |
+| Full-scale current, 256 endpoint LSBs | at least 1.9, at most 2.1 | 2.0062 | mA | ff_hot | 1.9986 | 2.0062 | met on the schematic |
 | DNL over all 255 code steps, with mismatch | at most 0.5 | 0.33444 | LSB | ss_cold sample 3 | 0.097839 | 0.33444 | met on the schematic |
 | INL against the endpoint line, with mismatch | at most 1 | 0.36098 | LSB | ss_cold sample 7 | 0.098707 | 0.36098 | met on the schematic |
 | INL against the endpoint line, with mismatch (stretch) | at most 0.5 | 0.36098 | LSB | ss_cold sample 7 | 0.098707 | 0.36098 | met on the schematic (stretch) |
 | Full-scale current shift over 1.62 to 1.98 V | at most 0.5 | 0.10499 | LSB | ff_hot temp=85 | 0.038087 | 0.10499 | met on the schematic |
 | Full-scale to reference current ratio drift, -40 to 85 C | at most 1 | 0.21083 | % | ff_hot | 0.046095 | 0.21083 | met on the schematic |
-| Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 3.1723 | ns | ss_hot | 2.8552 | 3.1723 | met on the schematic |
-| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 3.9322 | ns | ss_hot | 3.2449 | 3.9322 | met on the schematic |
-| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 12.041 | pV·s | ff_hot | 7.8491 | 12.041 | met on the schematic |
+| Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 3.1704 | ns | ss_hot | 2.8522 | 3.1704 | met on the schematic |
+| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 3.9328 | ns | ss_hot | 3.2454 | 3.9328 | met on the schematic |
+| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 12.031 | pV·s | ff_hot | 7.852 | 12.031 | met on the schematic |
 | Power at code 255 with the 50 MHz clock running, output current included | at most 9 | 8.0042 | mW | tt | 8.0042 | 8.0042 | met on the schematic |
-| Power-up, from the start of the supply ramp until a code that splits the ladder is within 0.5 LSB | at most 1000 | 600.6 | ns | ss_cold | 489.76 | 600.6 | met on the schematic |
-| Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 60.105 | deg | ff_hot | 60.105 | 74.145 | met on the schematic |
-| Model worst DNL against the transistors, same mismatch draw | at most 0.15 | 0.0030018 | LSB | ss_cold sample 7 | 1.1292e-05 | 0.0030018 | met on the schematic |
+| Power-up, from the start of the supply ramp until a code that splits the ladder is within 0.5 LSB | at most 1000 | 600.63 | ns | ss_cold | 489.74 | 600.63 | met on the schematic |
+| Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 60.111 | deg | ff_hot | 60.111 | 74.146 | met on the schematic |
+| Model worst DNL against the transistors, same mismatch draw | at most 0.15 | 0.0030018 | LSB | ss_cold sample 7 | 1.129e-05 | 0.0030018 | met on the schematic |
 | SFDR, 1 MHz sine at 50 MS/s, from the model (stretch) | at least 55 | 55.244 | dBc | ss_cold sample 1 | 55.244 | 56.525 | met on the schematic (stretch) |
 | Self-checking RTL bench against the reference model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
@@ -80,8 +80,8 @@ bus's 750 uA standing sink, which flows into iout at every code.
 | Worst bus offset change across a thermometer carry, carry_offset_mv (mV) | 0.0029 | 0.0020 | 0.0045 | 0.025 | linearity |
 | Bus offset at code 128 over ten samples, standard deviation (mV) | 0.46 | 0.47 | 0.47 | 0.47 | linearity |
 | Low-frequency loop gain, worse of codes 0 and 255, loop_gain_db (dB) | 78.4 | 76.2 | 75.7 | 77.4 | loop |
-| Error 5 ns after the clock edge, worse step, error_5ns_lsb (LSB) | | 0.165 | 0.185 | | step |
-| Skew of the thermometer current after the ladder current, 127 to 128 and back, skew_up_ps and skew_down_ps (ps) | -28, -20 | +1, -1 | -14, -19 | -29, -21 | glitch |
+| Error 5 ns after the clock edge, worse step, error_5ns_lsb (LSB) | | 0.164 | 0.184 | | step |
+| Skew of the thermometer current after the ladder current, 127 to 128 and back, skew_up_ps and skew_down_ps (ps) | -28, -21 | +1, -1 | -15, -19 | -29, -22 | glitch |
 | Output current noise density at 1 MHz, code 128, ten samples, noise_pa_rthz (pA/√Hz, .noise estimate) | 195 to 198 | 190 to 194 | 196 to 199 | 199 to 202 | linearity |
 
 Power-up is now taken at code 128, which splits the ladder, so it includes the start of the boost
@@ -93,43 +93,35 @@ fault.
 
 ## Cost of CI
 
-.ci/run on a clean clone of 3d40c59, with HOME an empty folder and CI=true, took 58 min 11 s of
-wall time on 8 cores and 342 CPU-minutes (user and system time of the whole run, /usr/bin/time -v),
-alone on the machine, against the aim of 30 min and 150 CPU-minutes, which it misses
-(signoff/pending). Both configurations gave SIGNOFF PASS, but the run failed at its last step, the
-datasheet, which read the dummies record without its new process column. With that mended,
-.ci/run on a clean clone of d3fc1d2 passed, in 93 min 52 s and 363 CPU-minutes while `make
-crossings` ran beside it; Results and the datasheet come from that run. The same command on
-b3a094b had taken 43 min 50 s and 243 CPU-minutes on an earlier machine. Most of the rise is the
-machine: on this one, with the three trees run side by side (six simulations on 8 cores), `signoff
-sim signoff/core.toml linearity --corner tt,ss_cold` took 5 min 30 s of user time on 52b6d9a and
-5 min 28 s on the tree with the ladder's gate taps (487b1bb), while the core's linearity runs in CI
-took 4.7 min each here against 1.7 min in the b3a094b record. The gate taps cost the converter's
-sweep about a tenth: `signoff sim signoff/withstanddac.toml linearity --corner ss_cold --samples 0`,
-the same three trees side by side, counted 198 s of ngspice CPU time on 52b6d9a and 221 s on
-3d40c59. The minutes
-by bench below are the run folders' file times (from the deck written to the log's last line),
-summed over the runs; with eight simulations on eight cores an ngspice run takes about twice the
-CPU time that it takes alone, and the linearity bench's own count of ngspice CPU time is 167 of its
-168 minutes. The folders of the three core faults' own builds (20 min) hold their runs and are left
-out.
+.ci/run on a clean clone of f3c978e, with HOME an empty folder and CI=true, took 32 min 19 s of
+wall time on 8 cores and 185.5 CPU-minutes (user and system time of the whole run, /usr/bin/time
+-v), alone on the machine, against the aim of 30 min and 150 CPU-minutes, which it misses by 2.3
+min and 35.5 CPU-minutes (signoff/pending). The same command on 3d40c59 had taken 58 min 11 s and
+342 CPU-minutes on this machine, and on b3a094b 43 min 50 s and 243 CPU-minutes on an earlier,
+faster one. Two changes made the difference. The static decks continue each .dc from the point
+before instead of solving every code from scratch by gmin stepping (Design notes, Continued static
+sweeps), and `make test` runs the core's configuration beside the converter's, on two and six
+cores, instead of after it. The minutes by bench below are the run folders' file times (from the
+deck written to the log's last line), summed over the runs; with eight simulations on eight cores
+an ngspice run takes about twice the CPU time that it takes alone, and the linearity bench's own
+count of ngspice CPU time is 69 of its 71 minutes.
 
 | Bench | Runs | Minutes | Each |
 |---|---|---|---|
-| linearity (withstanddac), sweep and model | 40 | 168 | 4.2 |
-| glitch | 4 | 49 | 12.2 |
-| linearity (core), with its two faults | 12 | 56 | 4.7 |
-| function | 4 | 42 | 10.4 |
-| step | 2 | 15 | 7.3 |
-| power | 1 | 3.6 | 3.6 |
-| tempco, supply, flow, loop, logic, decoder fault | 23 | 6.7 | |
+| linearity (withstanddac), sweep and model | 40 | 70.9 | 1.8 |
+| glitch | 4 | 47.4 | 11.8 |
+| function | 4 | 32.4 | 8.1 |
+| step | 2 | 14.6 | 7.3 |
+| linearity (core), with its two faults | 12 | 14.7 | 1.2 |
+| power | 1 | 3.4 | 3.4 |
+| tempco, supply, flow, loop, logic, decoder fault | 23 | 4.8 | |
 
-The static sweep is held by ngspice's HSPICE compatibility (ngbehavior=hsa, which signoff sets),
-under which every one of the 256 codes is solved from scratch by gmin stepping at about 285 Newton
-iterations (Design notes, Cost of the static sweep), and 52 sweeps run in CI: ten samples at four
-corners, and the core's four corners with each of its two circuit faults. The glitch bench keeps the
-default maximum step, because no larger one leaves its skews within 1 % (Design notes, Maximum time
-step of the clocked benches).
+The clocked benches now hold most of the cost: the glitch, function and step benches run the whole
+converter with the routed logic's transistor-level cells, and the glitch bench keeps the default
+maximum step of 10 ps over its 332 ns, because no larger one leaves its skews within 1 % (Design
+notes, Maximum time step of the clocked benches). In the static sweep one code in nine (tt) to one
+in four (ss_cold) still falls back to gmin stepping, after each thermometer carry at tt and every
+two to four codes at ss_cold.
 
 The crossings of the specification's ranges that the locked corners leave out (slow process with
 low passives, fast process hot at low supply, fast process with high passives, and the two skewed
@@ -161,7 +153,7 @@ point-mirror place in the upper two, which puts the centroid of every R and 2R a
 centre. Ladder nets run on 1.6 um met3 tracks and met4 spines, because a few ohms of wire in an
 arm are a visible error in its weight. Each switch pair is mirrored about its common source.
 
-| Check, `signoff run signoff/core.toml` by .ci/run on 2026-12-26 (commit d3fc1d2) | Result |
+| Check, `signoff run signoff/core.toml` by .ci/run on 2026-12-26 (commit f3c978e) | Result |
 |---|---|
 | drc, KLayout deck and Magic full rules | no violation |
 | lvs | match |
