@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/withstanddac.toml
 CORNER ?= tt
 
-.PHONY: all python logic logic-bench layout layout-png flow test pytest signoff datasheet function sim crossings dummies seeds cases clean
+.PHONY: all python logic logic-bench layout layout-png flow test pytest signoff datasheet function sim crossings dummies seeds powerup cases clean
 
 all: logic layout
 
@@ -88,6 +88,15 @@ datasheet: | build/python.stamp
 
 test: pytest signoff
 	$(MAKE) datasheet DOC=build/datasheet
+
+# the output during power-up with rst_n released at the end of the supply ramp, as in the function bench,
+# and at 700 ns, after the loop has started; outside CI, into doc/powerup.csv
+POWERUP_CORNERS := tt,ss_cold,ss_hot,ff_hot
+
+powerup: logic layout
+	signoff sim $(CONFIG) function --corner $(POWERUP_CORNERS) --out build/powerup/release_100
+	signoff sim $(CONFIG) function --corner $(POWERUP_CORNERS) --at release=700n --out build/powerup/release_700
+	$(PYTHON) -m withstanddac.powerup doc/powerup.csv 100 build/powerup/release_100 700 build/powerup/release_700
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -8,8 +8,10 @@ vddd vddd 0 pwl(0 0 100n {vdd})
 iref 0 iref pwl(0 0 100n 50u)
 
 * reset is released at the end of the supply ramp, so the registers take code 128 at 150 ns and hold it
-* until 1210 ns, several servo time constants past the start of the loop, for a settled reference
-vrst rst_source 0 pwl(0 0 100n 0 100.1n {vdd})
+* until 1210 ns, several servo time constants past the start of the loop, for a settled reference;
+* make powerup releases it later too
+.param release=100n
+vrst rst_source 0 pwl(0 0 {release} 0 {release + 0.1n} {vdd})
 
 * then codes 0 255 127 128 31 32 15 16, each three periods, changed on the falling clock edge
 vd7 d7_source 0 pwl(0 {vdd} 1200n {vdd} 1200.1n 0 1260n 0 1260.1n {vdd} 1320n {vdd} 1320.1n 0 1380n 0 1380.1n {vdd} 1440n {vdd} 1440.1n 0)

@@ -296,6 +296,8 @@ def test_powerup_peak_and_its_time():
     found = transient.function_figures(function_table(CASES / "function_overshoot.txt"))
     assert found["powerup_peak_ma"] == pytest.approx(0.25 + 227.6 * 7.8125e-3, rel=1e-4)
     assert found["powerup_peak_ns"] == pytest.approx(50, abs=0.06)
+    # rst_n rises at 5 ns, a quarter of the way up the 20 ns ramp to zero scale
+    assert found["reset_peak_ma"] == pytest.approx(0.25 / 4, abs=0.003)
 
 
 def test_function_command_prints_figures():
@@ -303,7 +305,7 @@ def test_function_command_prints_figures():
     assert done.returncode == 0
     assert printed(done.stdout) == pytest.approx({"error_lsb": 0.4, "full_scale_ma": 2.0, "zero_scale_ma": 0.25,
                                                   "powerup_ns": 85.835, "powerup_peak_ma": 0.25 + 127.6 * 7.8125e-3,
-                                                  "powerup_peak_ns": 310, "samples": 24}, rel=1e-3)
+                                                  "powerup_peak_ns": 310, "reset_peak_ma": 0.06, "samples": 24}, rel=1e-3)
 
 
 @pytest.mark.parametrize("stop_ns", [95, 400, 788])

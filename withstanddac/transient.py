@@ -94,18 +94,21 @@ def function_figures(table):
     if not lsb > 0:
         raise RecordError("full scale is not above zero scale")
     errors = [abs(value - zero - code * lsb) / lsb for code, value in samples]
-    peak, peak_time = powerup_peak(table, powerup)
+    peak, peak_time = powerup_peak(table, time <= powerup[-1][1])
+    held = table["rst_n"] < table["rst_n"].max() / 2
+    if not held.any():
+        raise RecordError("rst_n is never low")
     return {"error_lsb": max(errors), "full_scale_ma": 256 * lsb * 1e3, "zero_scale_ma": zero * 1e3,
             "powerup_ns": powerup_time(table, powerup) * 1e9, "powerup_peak_ma": peak * 1e3,
-            "powerup_peak_ns": peak_time * 1e9, "samples": len(samples)}
+            "powerup_peak_ns": peak_time * 1e9, "reset_peak_ma": powerup_peak(table, held)[0] * 1e3, "samples": len(samples)}
 
 
-def powerup_peak(table, powerup):
-    """The largest output current from the start of the supply ramp to the end of the power-up code's hold, and its time."""
-    time, current = table["scale"], table["iload"]
-    inside = time <= powerup[-1][1]
-    index = int(np.argmax(current[inside]))
-    return float(current[inside][index]), float(time[inside][index])
+def powerup_peak(table, inside):
+    """The largest output current where inside is true (from the start of the supply ramp to the end of the power-up
+    code's hold, or while rst_n is low), and its time."""
+    time, current = table["scale"][inside], table["iload"][inside]
+    index = int(np.argmax(current))
+    return float(current[index]), float(time[index])
 
 
 def powerup_time(table, powerup):
