@@ -259,3 +259,37 @@ class Cell:
     def write(self, path):
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
+
+    def dummy_ends(self, x0, y0, length, width, tokens, lvt, tags=None, sd=SD, pmos=False):
+        """mos() with one dummy finger added at each end of the diffusion, from x0.
+
+        Each dummy's gate and outer strip are joined in li to the end strip beside it, so that the
+        dummy is shorted on that strip's net. The left dummy's gate pad is above the diffusion and
+        the right one's below, clear of the two bars. Returns as mos().
+        """
+        step = length + sd
+        found = self.mos(x0 + step, y0, length, width, tokens, lvt, tags, sd=sd, pmos=pmos)
+        right = x0 + step + width_of(tokens, length, sd)
+        low, high = y0 - BAR_GAP - PAD, y0 + width + BAR_GAP + PAD
+        for left, inner, outer, gate, pad in ((x0, x0 + step + sd / 2, x0 + sd / 2, x0 + sd, high - PAD / 2),
+                                            (right, right - sd / 2, right + step - sd / 2, right, low + PAD / 2)):
+            self.box("diff", left, y0, left + step, y0 + width)
+            self.box("psdm" if pmos else "nsdm", left - 0.125, y0 - 0.125, left + step + 0.125, y0 + width + 0.125)
+            if pmos:
+                self.box("nwell", left - WELL, y0 - WELL, left + step + WELL, y0 + width + WELL)
+            if lvt:
+                self.box("lvtn", left - 0.18, y0 - 0.18, left + step + 0.18, y0 + width + 0.18)
+            self.box("li", outer - 0.085, y0, outer + 0.085, y0 + width)
+            self.column("licon", outer, y0 + 0.08, y0 + width - 0.08, 0.17, 0.17)
+
+            # gate, its pad and the li that shorts it to both strips
+            middle = gate + length / 2
+            self.box("poly", gate, min(pad - PAD / 2, y0 - 0.13), gate + length, max(pad + PAD / 2, y0 + width + 0.13),
+                     "dummy")
+            self.square("poly", middle, pad, PAD)
+            self.square("licon", middle, pad, 0.17)
+            self.square("npc", middle, pad, 0.37)
+            self.box("li", min(inner, outer) - 0.085, pad - 0.085, max(inner, outer) + 0.085, pad + 0.085)
+            for x in (inner, outer):
+                self.box("li", x - 0.085, min(pad, y0), x + 0.085, max(pad, y0 + width))
+        return found

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).parent.parent
-BLOCKS = ["dac_core"]
+BLOCKS = ["dac_core", "boost_amp"]
 
 
 def draw(block, seed, folder):

@@ -1,0 +1,258 @@
+"""Draw the boost amplifier, boost_amp, into build/layout/boost_amp.gds with klayout.db.
+
+Device sizes and nets are read from cells/boost_amp.spice. Rows of devices are right-aligned, each
+with its taps and a channel of met2 tracks above it; nets on more than one channel meet on met1
+spines at the right edge, where the six ports are labelled.
+"""
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+from devices import BAR_GAP, HEAD, ISLAND_GAP, PAD, ROOT, SD, STRIPE, WELL, Cell, alternate, subcircuit, width_of
+
+GDS = ROOT / "build" / "layout" / "boost_amp.gds"
+
+# wiring, um
+TRACK = 0.3
+PITCH = 0.5
+POWER = {"vdda": 1.0, "vssa": 1.0}     # met1 spines of the supplies; their met2 tracks are 0.6
+GROUP_GAP = 4.5                        # islands in wells of different nets, nwells 1.6 apart
+PART_GAP = 2.5                         # capacitors and resistors side by side
+
+# a plate's tab reaches this far below its capacitor, so that the top plate's met3 landing keeps
+# 1.2 um from the bottom plate and 1.34 um from capm
+TAB = 2.6
+
+
+class Drawing(Cell):
+    def __init__(self, elements):
+        super().__init__("boost_amp")
+        self.elements = {name: (kind, nodes, sizes) for name, kind, nodes, sizes in elements}
+        self.y = 0.0
+        self.channels = []                    # {net: (track y, width)}
+        self.vias = defaultdict(list)         # (channel, net): [(x1, x2)]
+
+    # devices and their fingers
+
+    def chain(self, names, pattern, outer="drain", tag=False, rows=1):
+        """One diffusion of fingers of the devices in names, in the order pattern gives ("ABBA" for
+        names[0], names[1], names[1], names[0]), holding 1/rows of each device's fingers.
+        Neighbouring fingers share their strip, so a pattern can only change device at a strip
+        that both share."""
+        kinds = [self.elements[name] for name in names]
+        if len({(kind, sizes["l"], sizes["w"] / sizes["nf"]) for kind, _, sizes in kinds}) > 1:
+            raise SystemExit(f"{', '.join(names)} differ in model or finger size and cannot share a diffusion")
+        kind, _, sizes = kinds[0]
+        fingers = [names["ABCD".index(letter)] for letter in pattern]
+        for name, (_, _, each) in zip(names, kinds):
+            if fingers.count(name) * rows != each["nf"]:
+                raise SystemExit(f"{name} has nf={each['nf']:g}, not {fingers.count(name) * rows} fingers")
+        for first in (outer, "source" if outer == "drain" else "drain"):
+            drain, _, source, _ = self.elements[fingers[0]][1]
+            tokens = [drain if first == "drain" else source]
+            for name in fingers:
+                drain, gate, source, _ = self.elements[name][1]
+                if tokens[-1] not in (drain, source):
+                    break
+                tokens += [gate, source if tokens[-1] == drain else drain]
+            else:
+                return sizes["l"], sizes["w"] / sizes["nf"], tokens, "lvt" in kind, fingers if tag else None
+        raise SystemExit(f"no strip order fits {pattern} for {', '.join(names)}")
+
+    def single(self, name, outer=None):
+        """One device alone, sources at both ends for an even nf unless outer says otherwise."""
+        fingers = int(self.elements[name][2]["nf"])
+        return self.chain([name], "A" * fingers, outer or ("source" if fingers % 2 == 0 else "drain"))
+
+    # channels and wiring
+
+    def channel(self, nets):
+        """Open a channel at the cursor, one met2 track a net."""
+        tracks, y = {}, self.y + 0.25
+        for net in dict.fromkeys(nets):
+            width = 0.6 if net in POWER else TRACK
+            tracks[net] = (y + width / 2, width)
+            y += width + PITCH - TRACK
+        self.channels.append(tracks)
+        self.y = y + 0.45
+        return len(self.channels) - 1
+
+    def connect(self, x, y, net, channel, width=STRIPE):
+        """A met1 stripe from (x, y) to the net's track in the channel."""
+        track, _ = self.channels[channel][net]
+        self.box("met1", x - width / 2, y, x + width / 2, track + (0.16 if track > y else -0.16))
+        self.square("via", x, track, 0.15)
+        self.vias[channel, net].append((x - max(width / 2, 0.2), x + max(width / 2, 0.2)))
+
+    def finish(self, ports):
+        """Spines for nets on more than one channel and for the ports, tracks, pin labels and the boundary."""
+        seen = defaultdict(list)
+        for channel, net in self.vias:
+            seen[net].append(channel)
+        missing = [net for net in ports if net not in seen]
+        if missing:
+            raise SystemExit(f"ports not drawn: {', '.join(missing)}")
+        shared = [net for net in seen if len(seen[net]) > 1 and net not in ports] + list(ports)
+        spines, x = {}, self.right + 1.0
+        for net in shared:
+            width = POWER.get(net, TRACK)
+            spines[net] = (x + width / 2, width)
+            x += width + PITCH - TRACK
+        for (channel, net), ends in self.vias.items():
+            y, band = self.channels[channel][net]
+            if net in spines:
+                middle, width = spines[net]
+                ends = ends + [(middle - max(width / 2, 0.2), middle + max(width / 2, 0.2))]
+                self.array("via", middle - width / 2, y - band / 2, middle + width / 2, y + band / 2, 0.15, 0.17, 0.055, 0.085)
+            self.box("met2", min(a for a, _ in ends) - 0.1, y - band / 2, max(b for _, b in ends) + 0.1, y + band / 2)
+        for net, (middle, width) in spines.items():
+            tracks = [self.channels[channel][net] for channel in seen[net]]
+            low = min(y - max(band / 2, 0.16) for y, band in tracks)
+            high = max(y + max(band / 2, 0.16) for y, band in tracks)
+            self.box("met1", middle - width / 2, low, middle + width / 2, high)
+            if net in ports:
+                self.label("met1", net, middle, high - 0.1)
+        self.outline()
+
+    # rows
+
+    def row(self, groups, pmos=False):
+        """One row of islands [(length, finger width, tokens, lvt, tags, dummies)] in groups
+        [(well net, islands)], right-aligned on x = 0, with a tap strip for each group and the row's
+        channel above. A pmos group gets one nwell over its islands and its n tap."""
+        width = max(island[1] for _, islands in groups for island in islands)
+        bottom = self.y
+        centre = bottom + 0.4 + BAR_GAP + PAD + width / 2
+        tap = centre + width / 2 + BAR_GAP + PAD + 0.35
+
+        def span(island):
+            length, _, tokens, _, _, dummies = island
+            return width_of(tokens, length) + 2 * (length + SD) * dummies
+
+        total = sum(span(island) + ISLAND_GAP for _, islands in groups for island in islands)
+        x = -total - GROUP_GAP * (len(groups) - 1) + ISLAND_GAP
+        found = []
+        for well, islands in groups:
+            left = x
+            for island in islands:
+                length, each, tokens, lvt, tags, dummies = island
+                draw = self.dummy_ends if dummies else self.mos
+                found += draw(x, centre - each / 2, length, each, tokens, lvt, tags, pmos=pmos)
+                x += span(island) + ISLAND_GAP
+            right = x - ISLAND_GAP
+            found.append((*self.tap(left - 1.0, right + 1.2, tap, pmos), well, STRIPE))
+            if pmos:
+                self.box("nwell", left - 1.0 - WELL, bottom + 0.2, right + 1.5 + WELL, tap + 0.41 + WELL)
+            x = right + GROUP_GAP
+
+        self.y = tap + 0.41 + 0.3
+        channel = self.channel(net for _, _, net, _ in found)
+        for x, y, net, stripe in found:
+            self.connect(x, y, net, channel, stripe)
+
+    def passives(self, parts):
+        """Capacitors and resistors side by side, right-aligned, over a channel that takes all their
+        terminals. parts: [("mim", width, length, top net, bottom net) or ("res", width, length,
+        bottom net, top net)]; a resistor's top head comes down on a strap beside its body."""
+        channel = self.channel(net for part in parts for net in part[3:])
+        base = self.y
+        sizes = [part[1] + 0.28 if part[0] == "mim" else part[1] + 1.0 for part in parts]
+        x = -sum(sizes) - PART_GAP * (len(parts) - 1)
+        resistors = []
+        for (kind, width, length, first, second), size in zip(parts, sizes):
+            if kind == "mim":
+                self.capacitor(x + 0.14, base + 0.5 + TAB + 0.14, width, length, first, second, channel)
+            else:
+                middle, y = x + width / 2, base + 0.6 + HEAD
+                low, high = self.resistor(middle, y, width, length)
+                if width < 0.66:
+                    for head in (y - HEAD, y + length - 0.08):
+                        self.column("mcon", middle, head, head + 2.16, 0.17, 0.19)
+                self.connect(*low, first, channel)
+                strap = middle + width / 2 + 0.6
+                self.box("met1", middle, high[1] - 0.13, strap, high[1] + 0.13)
+                self.connect(strap, high[1], second, channel)
+                resistors.append((middle - width / 2, middle + width / 2, y - HEAD, y + length + HEAD))
+            x += size + PART_GAP
+        if resistors:
+            self.resistor_implants(min(r[0] for r in resistors), max(r[1] for r in resistors),
+                                   min(r[2] for r in resistors), max(r[3] for r in resistors))
+
+    def capacitor(self, x, y, width, length, top, bottom, channel):
+        """A MIM capacitor with capm's lower left corner at (x, y), both plates brought down on tabs
+        to met1 and on to the channel below: the bottom plate's at its left, the top plate's at its right."""
+        plate, _ = self.mim(x, y, width, length)
+        low = plate[1] - TAB
+        self.box("met3", x + 0.4, low, x + 1.4, plate[1])
+        self.box("met4", x + width - 1.4, low, x + width - 0.4, y + 1.0)
+        self.array("via3", x + width - 1.4, low, x + width - 0.4, low + 0.8, 0.2, 0.2, 0.09, 0.09)
+        self.box("met3", x + width - 1.4, low, x + width - 0.4, low + 0.8)
+        for left, net in ((x + 0.4, bottom), (x + width - 1.4, top)):
+            self.box("met1", left, low, left + 1.0, low + 0.8)
+            self.stack(left, low, left + 1.0, low + 0.8)
+            self.connect(left + 0.5, low + 0.4, net, channel, 0.8)
+
+
+def main(path=GDS):
+    ports, elements = subcircuit("boost_amp")
+    drawing = Drawing(elements)
+    chain, single = drawing.chain, drawing.single
+
+    def dummies(island):
+        return (*island, True)
+
+    def plain(island):
+        return (*island, False)
+
+    # servo pair: two rows of ten fingers, the second the first with XA1 and XA2 exchanged, so both
+    # devices have five fingers in each row about one centre
+    for pattern in ("ABBAABBAAB", "BAABBAABBA"):
+        drawing.row([("atail", [dummies(chain(["xa1", "xa2"], pattern, tag=True, rows=2))])], pmos=True)
+
+    # servo load in common centroid, and the start-up devices
+    drawing.row([("vssa", [dummies(chain(["xal", "xar"], "ABBA", tag=True))]
+                  + [plain(single(name)) for name in ("xkn", "xka", "xkb", "xkc", "xks")])])
+
+    # nmos bias, fold mirror and nmos cascodes
+    drawing.row([("vssa", [plain(single(name)) for name in ("xmsn", "xmpn", "xmqn", "xmfn", "xmny", "xmnz")]
+                  + [plain(chain(["xmfl", "xmfr"], "AB", tag=True)),
+                     plain(chain(["xmcl"], "AA", "source", tag=True)), plain(chain(["xmcr"], "AA", "source", tag=True))])])
+
+    # tail sources, trim pair and input pair, each pair in its own well
+    drawing.row([("vdda", [plain(single(name)) for name in ("xmat", "xmtt", "xmt")]),
+                 ("ttail", [plain(chain(["xtl", "xtr"], "AABB", "source", tag=True))]),
+                 ("tail", [dummies(chain(["xm1", "xm2"], "ABBA" * 5, tag=True))])], pmos=True)
+
+    # top sources and pmos cascodes
+    tops = chain(["xmtl", "xmtr"], "A" * 16 + "B" * 16, "source", tag=True)
+    drawing.row([("vdda", [plain(tops)] + [plain(chain([name], "A" * 12, "source", tag=True)) for name in ("xmpl", "xmpr")])],
+                pmos=True)
+
+    # pmos bias, follower, and the follower device in a well of its own on out
+    drawing.row([("vdda", [plain(single(name)) for name in ("xkp", "xmb", "xmsp", "xmnp", "xmqd", "xmpy", "xmfd", "xmfs")]),
+                 ("out", [plain(single("xmf", "drain"))])], pmos=True)
+
+    def part(name):
+        kind, nodes, sizes = drawing.elements[name]
+        return ("mim" if "cap_mim" in kind else "res", sizes["w"], sizes["l"], nodes[0], nodes[1])
+
+    # capacitors, top plate first as in the schematic, and the resistors
+    passives = [
+        # XCT: bottom plate on vssa, the quiet node; trim, the servo's integrating node, has the top plate
+        part("xct"),
+        # XCC: bottom plate on inp, the dump bus, whose own capacitance and the loop that holds it
+        # make the plate's parasitic harmless there, while on ccz it would load the compensation
+        part("xcc"),
+        part("xra1"), part("xra2"), part("xrz"),
+    ]
+    drawing.passives(passives)
+
+    drawing.finish(ports)
+    drawing.write(path)
+    box = drawing.cell.dbbox()
+    print(f"boost_amp: {box.width():.2f} x {box.height():.2f} um, {path}")
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else GDS)
