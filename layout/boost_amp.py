@@ -9,7 +9,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from devices import BAR_GAP, HEAD, ISLAND_GAP, PAD, ROOT, SD, STRIPE, WELL, Cell, alternate, subcircuit, width_of
+from devices import BAR_GAP, HEAD, ISLAND_GAP, PAD, ROOT, SD, STRIPE, WELL, Cell, subcircuit, width_of
 
 GDS = ROOT / "build" / "layout" / "boost_amp.gds"
 
@@ -117,10 +117,11 @@ class Drawing(Cell):
 
     # rows
 
-    def row(self, groups, pmos=False):
+    def row(self, groups):
         """One row of islands [(length, finger width, tokens, lvt, tags, dummies)] in groups
         [(well net, islands)], right-aligned on x = 0, with a tap strip for each group and the row's
-        channel above. A pmos group gets one nwell over its islands and its n tap."""
+        channel above. A group with a well net is pmos, with one nwell over its islands and its n
+        tap; one with None is nmos, with a substrate tap on vssa."""
         width = max(island[1] for _, islands in groups for island in islands)
         bottom = self.y
         centre = bottom + 0.4 + BAR_GAP + PAD + width / 2
@@ -138,11 +139,11 @@ class Drawing(Cell):
             for island in islands:
                 length, each, tokens, lvt, tags, dummies = island
                 draw = self.dummy_ends if dummies else self.mos
-                found += draw(x, centre - each / 2, length, each, tokens, lvt, tags, pmos=pmos)
+                found += draw(x, centre - each / 2, length, each, tokens, lvt, tags, pmos=well is not None)
                 x += span(island) + ISLAND_GAP
             right = x - ISLAND_GAP
-            found.append((*self.tap(left - 1.0, right + 1.2, tap, pmos), well, STRIPE))
-            if pmos:
+            found.append((*self.tap(left - 1.0, right + 1.2, tap, well is not None), well or "vssa", STRIPE))
+            if well:
                 self.box("nwell", left - 1.0 - WELL, bottom + 0.2, right + 1.5 + WELL, tap + 0.41 + WELL)
             x = right + GROUP_GAP
 
@@ -205,33 +206,51 @@ def main(path=GDS):
     def plain(island):
         return (*island, False)
 
+    def fingers(name):
+        return int(drawing.elements[name][2]["nf"])
+
+    def side_by_side(first, second):
+        return "A" * fingers(first) + "B" * fingers(second)
+
+    def interleaved(count):
+        if count % 2:
+            raise SystemExit(f"a common-centroid row of ABBA needs an even count of fingers, not {count}")
+        return "ABBA" * (count // 2)
+
+    # an odd count in a row of the servo pair starts with A and ends with B, and the second row
+    # exchanges them; an even count is ABBA in both rows
+    half = fingers("xa1") // 2
+    servo = "A" + "BBAA" * (half // 2) + "B" if half % 2 else interleaved(half)
+
     # servo pair: two rows of ten fingers, the second the first with XA1 and XA2 exchanged, so both
     # devices have five fingers in each row about one centre
-    for pattern in ("ABBAABBAAB", "BAABBAABBA"):
-        drawing.row([("atail", [dummies(chain(["xa1", "xa2"], pattern, tag=True, rows=2))])], pmos=True)
+    for pattern in (servo, servo.translate(str.maketrans("AB", "BA"))):
+        drawing.row([("atail", [dummies(chain(["xa1", "xa2"], pattern, tag=True, rows=2))])])
 
     # servo load in common centroid, and the start-up devices
-    drawing.row([("vssa", [dummies(chain(["xal", "xar"], "ABBA", tag=True))]
+    drawing.row([(None, [dummies(chain(["xal", "xar"], interleaved(fingers("xal")), tag=True))]
                   + [plain(single(name)) for name in ("xkn", "xka", "xkb", "xkc", "xks")])])
 
-    # nmos bias, fold mirror and nmos cascodes
-    drawing.row([("vssa", [plain(single(name)) for name in ("xmsn", "xmpn", "xmqn", "xmfn", "xmny", "xmnz")]
-                  + [plain(chain(["xmfl", "xmfr"], "AB", tag=True)),
-                     plain(chain(["xmcl"], "AA", "source", tag=True)), plain(chain(["xmcr"], "AA", "source", tag=True))])])
+    # nmos bias
+    drawing.row([(None, [plain(single(name)) for name in ("xmsn", "xmpn", "xmqn", "xmny", "xmnz")])])
 
-    # tail sources, trim pair and input pair, each pair in its own well
-    drawing.row([("vdda", [plain(single(name)) for name in ("xmat", "xmtt", "xmt")]),
-                 ("ttail", [plain(chain(["xtl", "xtr"], "AABB", "source", tag=True))]),
-                 ("tail", [dummies(chain(["xm1", "xm2"], "ABBA" * 5, tag=True))])], pmos=True)
+    # tail source, trim pair and input pair, each pair in its own well, then the fold mirror and
+    # nmos cascodes, so that the fold nodes stay on one channel
+    drawing.row([("vdda", [plain(single("xmt"))]),
+                 ("ttail", [plain(chain(["xtl", "xtr"], side_by_side("xtl", "xtr"), "source", tag=True))]),
+                 ("tail", [dummies(chain(["xm1", "xm2"], interleaved(fingers("xm1")), tag=True))]),
+                 (None, [plain(chain(["xmfl", "xmfr"], side_by_side("xmfl", "xmfr"), tag=True))]
+                  + [plain(chain([name], "A" * fingers(name), "source", tag=True)) for name in ("xmcl", "xmcr")])])
 
-    # top sources and pmos cascodes
-    tops = chain(["xmtl", "xmtr"], "A" * 16 + "B" * 16, "source", tag=True)
-    drawing.row([("vdda", [plain(tops)] + [plain(chain([name], "A" * 12, "source", tag=True)) for name in ("xmpl", "xmpr")])],
-                pmos=True)
+    # servo tail sources, top sources and pmos cascodes
+    tops = chain(["xmtl", "xmtr"], side_by_side("xmtl", "xmtr"), "source", tag=True)
+    drawing.row([("vdda", [plain(single(name)) for name in ("xmat", "xmtt")] + [plain(tops)]
+                  + [plain(chain([name], "A" * fingers(name), "source", tag=True)) for name in ("xmpl", "xmpr")])])
 
-    # pmos bias, follower, and the follower device in a well of its own on out
+    # pmos bias and follower, the follower device in a well of its own on out, and its current source
     drawing.row([("vdda", [plain(single(name)) for name in ("xkp", "xmb", "xmsp", "xmnp", "xmqd", "xmpy", "xmfd", "xmfs")]),
-                 ("out", [plain(single("xmf", "drain"))])], pmos=True)
+                 ("out", [plain(single("xmf", "drain"))]),
+                 (None, [plain(single("xmfn"))])])
 
     def part(name):
         kind, nodes, sizes = drawing.elements[name]
