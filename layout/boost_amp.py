@@ -117,11 +117,12 @@ class Drawing(Cell):
 
     # rows
 
-    def row(self, groups):
+    def row(self, groups, extra=()):
         """One row of islands [(length, finger width, tokens, lvt, tags, dummies)] in groups
         [(well net, islands)], right-aligned on x = 0, with a tap strip for each group and the row's
         channel above. A group with a well net is pmos, with one nwell over its islands and its n
-        tap; one with None is nmos, with a substrate tap on vssa."""
+        tap; one with None is nmos, with a substrate tap on vssa. The channel gets tracks for the
+        nets in extra too. Returns the channel."""
         width = max(island[1] for _, islands in groups for island in islands)
         bottom = self.y
         centre = bottom + 0.4 + BAR_GAP + PAD + width / 2
@@ -148,9 +149,10 @@ class Drawing(Cell):
             x = right + GROUP_GAP
 
         self.y = tap + 0.41 + 0.3
-        channel = self.channel(net for _, _, net, _ in found)
+        channel = self.channel([net for _, _, net, _ in found] + list(extra))
         for x, y, net, stripe in found:
             self.connect(x, y, net, channel, stripe)
+        return channel
 
     def passives(self, parts):
         """Capacitors and resistors side by side, right-aligned, over a channel that takes all their
@@ -195,6 +197,25 @@ class Drawing(Cell):
             self.connect(left + 0.5, low + 0.4, net, channel, 0.8)
 
 
+    def capacitor_under(self, x, width, length, top, bottom, channel):
+        """A MIM capacitor below a channel, over the rows under it, from x on: both plates are
+        brought up on met3 and met4 tabs and down through via2 onto their nets' tracks."""
+        tracks = self.channels[channel]
+        y = min(tracks[top][0] - tracks[top][1] / 2, tracks[bottom][0] - tracks[bottom][1] / 2) - TAB - 1.0 - length
+        plate, _ = self.mim(x, y, width, length)
+        for left, net in ((x + 0.4, bottom), (x + width - 1.4, top)):
+            track, band = tracks[net]
+            self.array("via2", left, track - band / 2, left + 1.0, track + band / 2, 0.2, 0.2, 0.085, 0.045)
+            self.vias[channel, net].append((left, left + 1.0))
+        track, band = tracks[bottom]
+        self.box("met3", x + 0.4, plate[3], x + 1.4, track + band / 2 + 0.07)
+        track, band = tracks[top]
+        land = track - band / 2 - 1.0
+        self.box("met4", x + width - 1.4, y + length - 1.0, x + width - 0.4, land + 0.8)
+        self.array("via3", x + width - 1.4, land, x + width - 0.4, land + 0.8, 0.2, 0.2, 0.09, 0.09)
+        self.box("met3", x + width - 1.4, land, x + width - 0.4, track + band / 2 + 0.07)
+
+
 def main(path=GDS):
     ports, elements = subcircuit("boost_amp")
     drawing = Drawing(elements)
@@ -224,8 +245,13 @@ def main(path=GDS):
 
     # servo pair: two rows of ten fingers, the second the first with XA1 and XA2 exchanged, so both
     # devices have five fingers in each row about one centre
-    for pattern in (servo, servo.translate(str.maketrans("AB", "BA"))):
-        drawing.row([("atail", [dummies(chain(["xa1", "xa2"], pattern, tag=True, rows=2))])])
+    for pattern, extra in ((servo, []), (servo.translate(str.maketrans("AB", "BA")), ["vssa"])):
+        channel = drawing.row([("atail", [dummies(chain(["xa1", "xa2"], pattern, tag=True, rows=2))])], extra)
+
+    # XCT over the servo pair, its bottom plate on vssa, the quiet node, which also shields the
+    # pair; trim, the servo's integrating node, has the top plate
+    kind, (top, bottom), sizes = drawing.elements["xct"]
+    drawing.capacitor_under(drawing.cell.dbbox().left + 1.0, sizes["w"], sizes["l"], top, bottom, channel)
 
     # servo load in common centroid, and the start-up devices
     drawing.row([(None, [dummies(chain(["xal", "xar"], interleaved(fingers("xal")), tag=True))]
@@ -258,8 +284,6 @@ def main(path=GDS):
 
     # capacitors, top plate first as in the schematic, and the resistors
     passives = [
-        # XCT: bottom plate on vssa, the quiet node; trim, the servo's integrating node, has the top plate
-        part("xct"),
         # XCC: bottom plate on inp, the dump bus, whose own capacitance and the loop that holds it
         # make the plate's parasitic harmless there, while on ccz it would load the compensation
         part("xcc"),
