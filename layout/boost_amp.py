@@ -196,7 +196,6 @@ class Drawing(Cell):
             self.stack(left, low, left + 1.0, low + 0.8)
             self.connect(left + 0.5, low + 0.4, net, channel, 0.8)
 
-
     def capacitor_under(self, x, width, length, top, bottom, channel):
         """A MIM capacitor below a channel, over the rows under it, from x on: both plates are
         brought up on met3 and met4 tabs and down through via2 onto their nets' tracks."""
@@ -238,19 +237,16 @@ def main(path=GDS):
             raise SystemExit(f"a common-centroid row of ABBA needs an even count of fingers, not {count}")
         return "ABBA" * (count // 2)
 
-    # an odd count in a row of the servo pair starts with A and ends with B, and the second row
-    # exchanges them; an even count is ABBA in both rows
+    # servo pair: two rows of half the fingers, the second the first with XA1 and XA2 exchanged, so
+    # that both rows together are centred; an odd count in a row starts with XA1 and ends with XA2
     half = fingers("xa1") // 2
     servo = "A" + "BBAA" * (half // 2) + "B" if half % 2 else interleaved(half)
-
-    # servo pair: two rows of ten fingers, the second the first with XA1 and XA2 exchanged, so both
-    # devices have five fingers in each row about one centre
     for pattern, extra in ((servo, []), (servo.translate(str.maketrans("AB", "BA")), ["vssa"])):
         channel = drawing.row([("atail", [dummies(chain(["xa1", "xa2"], pattern, tag=True, rows=2))])], extra)
 
     # XCT over the servo pair, its bottom plate on vssa, the quiet node, which also shields the
     # pair; trim, the servo's integrating node, has the top plate
-    kind, (top, bottom), sizes = drawing.elements["xct"]
+    _, (top, bottom), sizes = drawing.elements["xct"]
     drawing.capacitor_under(drawing.cell.dbbox().left + 1.0, sizes["w"], sizes["l"], top, bottom, channel)
 
     # servo load in common centroid, and the start-up devices
