@@ -20,6 +20,11 @@ POWER = {"vdda": 1.0, "vssa": 1.0}     # met1 spines of the supplies; their met2
 GROUP_GAP = 4.5                        # islands in wells of different nets, nwells 1.6 apart
 PART_GAP = 2.5                         # capacitors and resistors side by side
 
+# fast nets keep this much more room to their neighbours on tracks and spines, and take the
+# spines nearest the devices
+FAST = ("first", "dl", "foldl", "foldr", "ccz", "out", "fsg")
+ROOM = 0.4
+
 # a plate's tab reaches this far below its capacitor, so that the top plate's met3 landing keeps
 # 1.2 um from the bottom plate and 1.34 um from capm
 TAB = 2.6
@@ -72,8 +77,10 @@ class Drawing(Cell):
         tracks, y = {}, self.y + 0.25
         for net in dict.fromkeys(nets):
             width = 0.6 if net in POWER else TRACK
+            room = ROOM if net in FAST else 0.0
+            y += room
             tracks[net] = (y + width / 2, width)
-            y += width + PITCH - TRACK
+            y += width + PITCH - TRACK + room
         self.channels.append(tracks)
         self.y = y + 0.45
         return len(self.channels) - 1
@@ -93,12 +100,14 @@ class Drawing(Cell):
         missing = [net for net in ports if net not in seen]
         if missing:
             raise SystemExit(f"ports not drawn: {', '.join(missing)}")
-        shared = [net for net in seen if len(seen[net]) > 1 and net not in ports] + list(ports)
+        inner = [net for net in seen if len(seen[net]) > 1 and net not in ports]
+        shared = [net for net in inner if net in FAST] + [net for net in inner if net not in FAST]
+        shared += [net for net in ports if net in FAST] + [net for net in ports if net not in FAST]
         spines, x = {}, self.right + 1.0
         for net in shared:
-            width = POWER.get(net, TRACK)
-            spines[net] = (x + width / 2, width)
-            x += width + PITCH - TRACK
+            width, room = POWER.get(net, TRACK), ROOM if net in FAST else 0.0
+            spines[net] = (x + room + width / 2, width)
+            x += width + PITCH - TRACK + 2 * room
         for (channel, net), ends in self.vias.items():
             y, band = self.channels[channel][net]
             if net in spines:
@@ -269,10 +278,11 @@ def main(path=GDS):
     drawing.row([("vdda", [plain(single(name)) for name in ("xmat", "xmtt")] + [plain(tops)]
                   + [plain(chain([name], "A" * fingers(name), "source", tag=True)) for name in ("xmpl", "xmpr")])])
 
-    # pmos bias and follower, the follower device in a well of its own on out, and its current source
+    # pmos bias and follower, the follower's current source, and the follower device in a well of
+    # its own on out, nearest the spines
     drawing.row([("vdda", [plain(single(name)) for name in ("xkp", "xmb", "xmsp", "xmnp", "xmqd", "xmpy", "xmfd", "xmfs")]),
-                 ("out", [plain(single("xmf", "drain"))]),
-                 (None, [plain(single("xmfn"))])])
+                 (None, [plain(single("xmfn"))]),
+                 ("out", [plain(single("xmf", "drain"))])])
 
     def part(name):
         kind, nodes, sizes = drawing.elements[name]
