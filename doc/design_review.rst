@@ -280,3 +280,68 @@ stands in the pending list of signoff/pending.
        Continued static sweeps).
      - the comparison in the design notes (every point within 4.5e-10 A at the four corners, sample 9
        for the converter); the CPU-minutes of .ci/run in the README
+   * - R30
+     - minor
+     - At power-up with code 128 presented the output overshoots to about 2.7 mA before the loop
+       takes over, against 1.75 mA settled, and a VCSEL driver's integrator needs that excursion and
+       its duration.
+     - The function bench prints the output's peak during power-up and while rst_n is low, and
+       `make powerup` runs it with rst_n released at 100 ns and at 700 ns; the datasheet gives both.
+     - `make powerup` (doc/powerup.csv), at the four corners
+   * - R31
+     - blocker
+     - The standing-current trade was to be measured at tt and ss_hot only, where the glitch, the
+       phase margin and DNL are not at their worst, and 250 uA, the only candidate that met the
+       power target, had already given 20.4 pV·s at tt.
+     - Dropped: the sinks stay at 750 uA (Design notes, Midscale glitch with 250 uA sinks).
+     - no change to the circuit; the glitch bench at the four corners as before
+   * - R32
+     - major
+     - Lower standing sinks would lift both buses by 10 to 36 mV at ss_cold through the dump
+       cascode's fixed gate, toward the input pair's ceiling (R13) and into the ladder's MSB error
+       (R27).
+     - Dropped with R31; any later change of the sinks rescales the gate replica and prints both bus
+       potentials and the tail's saturation margin at ss_cold.
+     - no change to the circuit
+   * - R33
+     - major
+     - Removing the wire-load estimates of a drawn block's nets would leave the routing between
+       blocks (iout, dump, obus, dbus, cgate, vgd, vbc, iref, ibamp) with no capacitance at all,
+       since nothing extracted holds it, so bus capacitance, the glitch and the phase margin would
+       read optimistic.
+     - Every estimate in cells/dac_analog.spice stands for the route between blocks and is kept
+       until the top level is drawn; the drawn cells' own wiring, now extracted, was never part of
+       one, so none is reduced. The README lists each value.
+     - the README's table of wire estimates; every whole-circuit row with the blocks extracted
+   * - R34
+     - blocker
+     - glitch.sp and benches/model_step.spice read the out cascode as `xout.xmocas`, and the
+       linearity bench read it and named `xamp.xks` as a mismatch witness. An extracted block
+       renumbers its devices, so those runs would stop, or read one finger of sixteen.
+     - A zero-volt source, vocas, in the connecting level carries the out cascode's current, and every
+       bench reads it there; the linearity bench also finds the cascode's fingers by gate, drain and
+       source, sums them and stops if they differ from vocas by more than 1 nA. The witness is now a
+       device of the last ladder driver, which stays a schematic.
+     - tests/test_model.py (the fingers of the schematic and of a drawn-style netlist); the
+       linearity bench's check in every run, on the schematic and on the extracted blocks
+   * - R35
+     - major
+     - The drawn blocks add step runs, two more extractions and larger netlists, with no CPU bound.
+     - The aim stays 30 min and 150 CPU-minutes, never above 174, with the continued static sweeps
+       (R29) as the saving.
+     - the README's Cost of CI; signoff/pending's ci-cost line while the aim is missed
+   * - R36
+     - minor
+     - The servo's load mirror XAL/XAR, which with the servo pair sets the remaining bus offset, was
+       left out of the matched groups.
+     - XAL/XAR in common centroid with dummies, in the amplifier's geometry test.
+     - tests/test_boost_amp_layout.py
+   * - R37
+     - major
+     - The drawn core was not reproducible: layout/dac_core.py ordered the met3 spines by iterating a
+       set of net names, so the geometry followed Python's string-hash seed (three seeds gave three
+       met4 and via3 layouts here), and the extracted figures moved between runs of the same sources.
+     - Every placement and wiring order is fixed (the heavy spines by their first channel and then by
+       name) in the device module and in every block script.
+     - tests/test_layout_repeat.py draws each block under two hash seeds and compares the merged
+       geometry layer by layer; it fails on the set order restored

@@ -15,7 +15,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from .records import RecordError
-from . import dummies, plots
+from . import dummies, plots, powerup
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -42,6 +42,8 @@ PARAMETERS = [
     ("Output peak during power-up", ("function", "powerup_peak_ma"), "code 128 from the start of the supply ramp, rst_n released at 100 ns",
      "mA", "converter"),
     ("Boost loop phase margin", "phase_margin", "codes 0 and 255", "deg", "converter"),
+    ("Settling, output stage alone drawn", "out_stage_settling", "worse of up and down, ss_cold and ss_hot", "ns", "out_stage"),
+    ("Boost loop phase margin, amplifier alone drawn", "amp_phase_margin", "codes 0 and 255", "deg", "boost_amp"),
     ("Model DNL against transistors", "model_agreement", "same mismatch draw, 10 samples a corner", "LSB", "model"),
 ]
 
@@ -52,8 +54,10 @@ LADDERS = {"with_dummies": "as drawn", "dummies_shorted": "dummies shorted"}
 LABEL_LAYERS = {68: "met1", 69: "met2", 70: "met3", 71: "met4"}
 
 SOURCES = {
-    "converter": "extracted core",
+    "converter": "extracted blocks",
     "core": "extracted core",
+    "out_stage": "extracted output stage",
+    "boost_amp": "extracted amplifier",
     "model": "model",
     "estimate": ".noise estimate",
 }
@@ -148,14 +152,29 @@ def run_name(runs):
 
 def limits():
     found = {}
-    for name in ("withstanddac", "core"):
+    for name in ("withstanddac", *(config for _, config, _, _ in BLOCKS)):
         data = tomllib.loads((ROOT / "signoff" / f"{name}.limits.toml").read_text())
         found.update({row["name"]: row for row in data.get("spec", [])})
     return found
 
 
+# cell, its configuration, its picture in doc/ and the picture's caption
+BLOCKS = (("dac_core", "core", "layout.png", "The drawn core, from build/layout/dac_core.gds."),
+          ("out_stage", "out_stage", "layout_out_stage.png", "The drawn output stage, from build/layout/out_stage.gds."),
+          ("boost_amp", "boost_amp", "layout_boost_amp.png", "The drawn boost amplifier, from build/layout/boost_amp.gds."))
+
+BLOCK_TEXT = """Net labels of {cell}, from its lower left corner:
+
+{pins}
+.. figure:: {picture}
+
+   {caption}
+
+"""
+
+
 def layout_facts(gds):
-    """Size and pin labels of the drawn core."""
+    """Size and pin labels of a drawn block."""
     import klayout.db as db
     layout = db.Layout()
     layout.read(str(gds))
@@ -171,13 +190,13 @@ def layout_facts(gds):
     return box.width(), box.height(), pins
 
 
-def electrical(runs, values, core, benches):
+def electrical(runs, values, blocks, benches):
     spec = limits()
     name = run_name(runs)
     rows = []
     for parameter, key, conditions, unit, source in PARAMETERS:
         if isinstance(key, str):
-            found = (core if source == "core" else values).get(key)
+            found = blocks.get(source, values).get(key)
             if not found:
                 raise RecordError(f"row {key} has no figure in the runs")
             limit = limit_text(spec[key])
@@ -206,14 +225,44 @@ def dummies_table():
     return table([DUMMY_HEADINGS[column] for column in dummies.COLUMNS], rows)
 
 
+def powerup_text():
+    """The output's excursion during power-up, from doc/powerup.csv (make powerup)."""
+    path = ROOT / "doc" / "powerup.csv"
+    if not path.is_file():
+        raise RecordError(f"{path}: no record of the output during power-up (make powerup)")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    reader = list(csv.reader(lines))
+    if tuple(reader[0]) != powerup.COLUMNS:
+        raise RecordError(f"{path}: columns {reader[0]}, where {list(powerup.COLUMNS)} are expected")
+    rows = [dict(zip(reader[0], row)) for row in reader[1:]]
+    releases = sorted({float(row["release_ns"]) for row in rows})
+    if len(releases) != 2:
+        raise RecordError(f"{path}: {len(releases)} reset releases, where two are expected")
+    early, late = ([row for row in rows if float(row["release_ns"]) == release] for release in releases)
+    span = lambda chosen, key: (min(float(row[key]) for row in chosen), max(float(row[key]) for row in chosen))
+    text = POWERUP.format(
+        early=releases[0], late=releases[1],
+        peak=span(early, "powerup_peak_ma"), when=span(early, "powerup_peak_ns"),
+        held=span(late, "reset_peak_ma"), held_when=span(late, "powerup_peak_ns"), late_peak=span(late, "powerup_peak_ma"),
+        zero=span(late, "zero_scale_ma"))
+    header = ["Corner", "rst_n released (ns)", "Peak (mA)", "At (ns)", "Peak while rst_n low (mA)"]
+    return text + "\n" + table(header, [[row["corner"], row["release_ns"], row["powerup_peak_ma"], row["powerup_peak_ns"], row["reset_peak_ma"]]
+                                        for row in rows])
+
+
 def write(runs, doc):
     values = read_values(runs / "withstanddac" / "spec" / "values.csv")
-    core = read_values(runs / "core" / "spec" / "values.csv")
+    blocks = {config: read_values(runs / config / "spec" / "values.csv") for _, config, _, _ in BLOCKS}
     spec = runs / "withstanddac" / "spec"
     benches = {"function": bench_figures(spec, "function", "post.log"),
                "linearity": bench_figures(spec, "linearity", "command.log")}
-    name, characteristics = electrical(runs, values, core, benches)
-    width, height, pins = layout_facts(ROOT / "build" / "layout" / "dac_core.gds")
+    name, characteristics = electrical(runs, values, blocks, benches)
+    drawn = []
+    for cell, _, picture, caption in BLOCKS:
+        width, height, pins = layout_facts(ROOT / "build" / "layout" / f"{cell}.gds")
+        rows = [[pin, LABEL_LAYERS.get(layer, f"{layer}/{datatype}"), f"{x:.2f}", f"{y:.2f}"]
+                for pin, (layer, datatype, x, y) in sorted(pins.items())]
+        drawn.append((cell, width, height, table(["Net", "Layer", "x (um)", "y (um)"], rows), picture, caption))
     worst_dnl = max(values["dnl"], key=lambda item: item[1])[0]
     worst_glitch = max(values["glitch"], key=lambda item: item[1])[0]
     worst_settle = max(values["settling_down"] + values["settling_up"], key=lambda item: item[1])[0]
@@ -223,7 +272,6 @@ def write(runs, doc):
     plots.glitch(spec / "glitch" / worst_glitch / "glitch.txt", doc / "glitch.png", worst_glitch)
     plots.spectrum(spec / "linearity" / worst_dnl.replace(" sample ", "_sample_") / "model_spectrum.txt",
                    doc / "spectrum.png", worst_dnl)
-    pin_rows = [[pin, LABEL_LAYERS.get(layer, f"{layer}/{datatype}"), f"{x:.2f}", f"{y:.2f}"] for pin, (layer, datatype, x, y) in sorted(pins.items())]
     largest = max(value for _, value in values["dnl"])
     monotonic = (f"Every step of every corner and sample run is within {largest:.2f} LSB of 1 LSB, so the converter is "
                  "monotonic there." if largest < 1 else
@@ -233,11 +281,25 @@ def write(runs, doc):
         run=name,
         characteristics=characteristics,
         dummies=dummies_table(),
-        width=width, height=height, area=width * height,
-        pins=table(["Net", "Layer", "x (um)", "y (um)"], pin_rows),
+        areas=table(["Block", "Width (um)", "Height (um)", "Area (um²)"],
+                    [[cell, f"{width:.1f}", f"{height:.1f}", f"{width * height:.0f}"] for cell, width, height, _, _, _ in drawn]),
+        blocks="".join(BLOCK_TEXT.format(cell=cell, pins=pins, picture=picture, caption=caption)
+                       for cell, _, _, pins, picture, caption in drawn),
+        powerup=powerup_text(),
         worst_dnl=worst_dnl, worst_glitch=worst_glitch, worst_settle=worst_settle,
     )
     (doc / "datasheet.rst").write_text(text)
+
+
+POWERUP = """While the bias and the boost loop start, the output rises above its settled value. With code 128
+presented and rst_n released at {early:g} ns, as in the bench above, it peaks at {peak[0]:.2f} to {peak[1]:.2f} mA
+between {when[0]:.0f} and {when[1]:.0f} ns, against 1.75 mA settled. The excursion comes from the start of the
+loop, not from the code: with rst_n held low until {late:g} ns the output still rises to {held[0]:.2f} to {held[1]:.2f} mA
+at code 0 (zero scale {zero[0]:.2f} mA) in the same interval, and the step to code 128 after the release peaks at
+{late_peak[0]:.3f} to {late_peak[1]:.3f} mA. A hold of {late:g} ns from the start of the supply ramp therefore bounds the
+output to {held[1]:.2f} mA until the first code, and no hold removes the excursion at zero scale. The
+table is `make powerup` (doc/powerup.csv), with the three drawn blocks extracted, on nominal devices.
+"""
 
 
 TEMPLATE = """.. generated by withstanddac/datasheet.py (make datasheet) from the signoff runs; do not edit
@@ -291,6 +353,8 @@ splits the ladder, so the time includes the start of the bias, of the boost ampl
 offset servo, which starts from zero correction. In the bench rst_n is held low until the end of the ramp
 and code 128 is applied throughout, so the output registers capture it on the third rising clock edge
 after the release.
+
+{powerup}
 
 .. figure:: transfer.png
 
@@ -351,9 +415,9 @@ code 0 at once, without a clock. Its release is
 taken up by a two-register synchroniser, so the output registers leave reset on the second rising
 edge after rst_n rises and the first code is captured on the edge after that. rst_n must be held low
 from the start of the supply ramp until vdda and vddd have reached 1.62 V, and the clock may run
-throughout. No longer hold is needed for the analog part, because the power-up time counts its
-start from the supply ramp whatever the code. Codes captured earlier than the power-up time are
-converted, but not yet to 0.5 LSB.
+throughout. The power-up time counts its start from the supply ramp whatever the code, and codes
+captured earlier are converted, but not yet to 0.5 LSB. A longer hold keeps the output at zero
+modulation while the loop starts, which bounds its excursion (see Electrical characteristics).
 
 Ladder dummy switches
 ---------------------
@@ -370,17 +434,13 @@ tt, ss and ff process, from `make dummies`, which runs outside CI.
 Layout
 ------
 
-Only the core (eight unit cells, the ladder and the twelve switch pairs) is drawn, by layout/dac_core.py
-with KLayout in common-centroid placement. Its bounding box is {width:.1f} x {height:.1f} um
-({area:.0f} um²). The bias generator, drivers, boost amplifier, output stage and logic are not drawn.
-Net labels of the core, from its lower left corner:
+Three blocks are drawn, each by its own script in layout/ with KLayout over one device module, in
+common-centroid placement where devices must match: the core (eight unit cells, the ladder and the
+twelve switch pairs), the output stage and the boost amplifier. The bias generator, drivers and
+logic are not drawn, and the blocks are not yet joined in a top level.
 
-{pins}
-.. figure:: layout.png
-
-   The drawn core, from build/layout/dac_core.gds.
-
-Conditions
+{areas}
+{blocks}Conditions
 ----------
 
 .. list-table::
