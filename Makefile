@@ -31,7 +31,7 @@ logic-bench: build/logic/dac_logic.v
 	$(PYTHON) -m withstanddac.logic_bench --out build/logic-bench
 
 # the drawn blocks, always redrawn, since their sizes come from the subcircuits in cells/
-BLOCKS := dac_core
+BLOCKS := dac_core out_stage
 
 layout: | build/python.stamp
 	@for block in $(BLOCKS); do echo "$(PYTHON_EXE) layout/$$block.py"; $(PYTHON_EXE) layout/$$block.py || exit 1; done

@@ -259,3 +259,21 @@ class Cell:
     def write(self, path):
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
+
+    def ring(self, left, bottom, right, top, side=0.41):
+        """A p-tap guard ring whose outer edge is the rectangle, with li and met1 all round.
+
+        Returns its four sides as boxes (x1, y1, x2, y2): bottom, top, left, right."""
+        sides = [(left, bottom, right, bottom + side), (left, top - side, right, top),
+                 (left, bottom + side, left + side, top - side), (right - side, bottom + side, right, top - side)]
+        for k, (x1, y1, x2, y2) in enumerate(sides):
+            self.box("tap", x1, y1, x2, y2)
+            self.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+            self.box("li", x1, y1, x2, y2)
+            self.box("met1", x1, y1, x2, y2)
+
+            # cuts in the left and right sides stay 0.25 um off their ends, clear of the bottom's and top's
+            margin = 0.12 if k < 2 else 0.25
+            self.array("licon", x1, y1, x2, y2, 0.17, 0.33, 0.12, margin)
+            self.array("mcon", x1, y1, x2, y2, 0.17, 0.33, 0.12, margin)
+        return sides

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).parent.parent
-BLOCKS = ["dac_core"]
+BLOCKS = ["dac_core", "out_stage"]
 
 
 def draw(block, seed, folder):
