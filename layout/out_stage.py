@@ -27,7 +27,7 @@ class Drawing(Cell):
     def __init__(self):
         super().__init__("out_stage")
         self.y = 0.0
-        self.tracks = []                      # [net, y, width, [x of stripe edges]]
+        self.tracks = []                      # [net, y, width, [(left, right) of each stripe]]
 
     def channel(self, nets):
         """One track a net above the cursor, in the order of ORDER; {net: index in self.tracks}."""
@@ -45,8 +45,15 @@ class Drawing(Cell):
         _, track, band, ends = self.tracks[channel[net]]
         reach = max(band / 2, 0.16)
         self.box("met1", x - width / 2, y, x + width / 2, track + (reach if track > y else -reach))
-        self.array("via", x - width / 2, track - band / 2, x + width / 2, track + band / 2, 0.15, 0.17, 0.055, 0.085)
-        ends += [x - width / 2, x + width / 2]
+
+        # vias only where no earlier stripe on this track has its own
+        spans = [(x - width / 2, x + width / 2)]
+        for left, right in ends:
+            spans = [piece for start, end in spans for piece in ((start, min(end, left - 0.2)), (max(start, right + 0.2), end))
+                     if piece[1] - piece[0] > STRIPE - 0.001]
+        for start, end in spans:
+            self.array("via", start, track - band / 2, end, track + band / 2, 0.15, 0.17, 0.055, 0.085)
+        ends.append((x - width / 2, x + width / 2))
 
     def row(self, devices, sd, height=0.0):
         """Devices [(x, length, width, tokens, lvt, tags)] on one centre line, a tap strip and a channel above.
@@ -86,7 +93,7 @@ class Drawing(Cell):
             high = top if net in ports else max(y + band / 2 for _, y, band, _ in tracks) + 0.1
             self.box("met3", x - width / 2, low, x + width / 2, high)
             for _, y, band, ends in tracks:
-                self.box("met2", min(ends) - 0.1, y - band / 2, x + width / 2 + 0.1, y + band / 2)
+                self.box("met2", min(left for left, _ in ends) - 0.1, y - band / 2, x + width / 2 + 0.1, y + band / 2)
                 self.array("via2", x - width / 2, y - band / 2, x + width / 2, y + band / 2, 0.2, 0.2, 0.085, 0.085)
             if net in ports:
                 self.label("met3", net, x, top - 0.3)
@@ -196,9 +203,10 @@ def main(path=GDS):
     _, (supply, load, _), sizes = devices["xrload"]
     width, length = sizes["w"], sizes["l"]
     strap = min(STRAP, width - 0.2)
+
     y = drawing.y + 0.6 + HEAD
     (x, y_low), (_, y_high) = drawing.resistor(0.0, y, width, length)
-    drawing.resistor_implants(-width / 2, width / 2, y - HEAD, y + length + HEAD)
+    drawing.resistor_implants(x - width / 2, x + width / 2, y - HEAD, y + length + HEAD)
     drawing.connect(x, y_low, load, channel, strap)
     drawing.y = y + length + HEAD + 0.6
     drawing.connect(x, y_high, supply, drawing.channel([supply]), strap)
