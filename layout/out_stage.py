@@ -87,7 +87,7 @@ class Drawing(Cell):
             tracks = [track for track in self.tracks if track[0] == net]
             if not tracks:
                 continue
-            width = max(WIDTH.get(net, TRACK), 0.4)
+            width = WIDTH.get(net, TRACK)
             x += width / 2
             low = min(y - band / 2 for _, y, band, _ in tracks) - 0.1
             high = top if net in ports else max(y + band / 2 for _, y, band, _ in tracks) + 0.1
