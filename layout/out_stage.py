@@ -55,13 +55,10 @@ class Drawing(Cell):
             self.array("via", start, track - band / 2, end, track + band / 2, 0.15, 0.17, 0.055, 0.085)
         ends.append((x - width / 2, x + width / 2))
 
-    def row(self, devices, sd, height=0.0):
-        """Devices [(x, length, width, tokens, lvt, tags)] on one centre line, a tap strip and a channel above.
-
-        Rows given one height have their diffusion centres at one place in it."""
-        bottom = self.y
+    def row(self, devices, sd):
+        """Devices [(x, length, width, tokens, lvt, tags)] on one centre line, a tap strip and a channel above."""
         width = max(device[2] for device in devices)
-        centre = bottom + 0.4 + BAR_GAP + PAD + width / 2
+        centre = self.y + 0.4 + BAR_GAP + PAD + width / 2
         found = []
         for x, length, each, tokens, lvt, tags in devices:
             found += self.mos(x, centre - each / 2, length, each, tokens, lvt, tags, sd=sd)
@@ -76,7 +73,6 @@ class Drawing(Cell):
         channel = self.channel(net for _, _, net, _ in found)
         for x, y, net, stripe in found:
             self.connect(x, y, net, channel, stripe)
-        self.y = max(self.y, bottom + height)
         return channel
 
     def finish(self, ports):
@@ -171,19 +167,13 @@ def main(path=GDS):
             row += mirrored(island) if i >= total // 2 else island
         return row + [dummy(length, width, body, lvt)]
 
-    # sink and cascode rows of one height, point-symmetric about the cascode row
+    # sink rows about the cascode row, each the one before it turned half a turn; the four hold
+    # the same nets and so are of one height, which keeps both sinks' centroids on one point
     rows = [sink_row("xmsinko", "xmsinkd"), sink_row("xmsinkd", "xmsinko")]
     rows = rows + [islands("xmsinkoc", "xmsinkdc")] + [mirrored(row) for row in rows[::-1]]
-    height = 0.0
-    for row in rows:
-        nets = {net for device in row for net in device[2]} | {"vssa"}
-        width = max(device[1] for device in row)
-        tracks = sorted(nets, key=ORDER.index)
-        channel = sum(WIDTH.get(net, TRACK) + SPACE for net in tracks) - SPACE + 0.6
-        height = max(height, 0.4 + 2 * (BAR_GAP + PAD) + width + 0.35 + 0.71 + channel)
     bottom = drawing.y
     for row in rows:
-        drawing.row(spread(row, 0.33), 0.33, height)
+        drawing.row(spread(row, 0.33), 0.33)
 
     # guard ring, joined to vssa where the vssa tracks cross its right side
     extent = drawing.cell.dbbox()
