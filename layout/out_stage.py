@@ -18,6 +18,9 @@ TRACK = 0.4
 SPACE = 0.4
 ORDER = ["vssa", "vbn", "vbc", "sinko", "sinkd", "obus", "dbus", "vgo", "vgd", "iout", "dump", "vdda"]
 
+# spines from the left; the vssa spine parts the buses, and each bus has like neighbours
+SPINES = ["vbn", "vbc", "sinko", "vgo", "obus", "vssa", "dbus", "vgd", "sinkd", "iout", "dump", "vdda"]
+
 BUS_SD = 0.7         # wider strips on the bus cascodes, for two columns of contacts and 0.6 um stripes
 DUMMIES = 2          # dummy fingers at each end of a row
 STRAP = 6.0          # met1 from each head of the load to its track
@@ -79,7 +82,7 @@ class Drawing(Cell):
         """A met3 spine a net at the right, ports carried up to the top edge and labelled there."""
         top = self.y
         x = self.right + 1.0
-        for net in ORDER:
+        for net in SPINES:
             tracks = [track for track in self.tracks if track[0] == net]
             if not tracks:
                 continue
@@ -94,7 +97,7 @@ class Drawing(Cell):
             if net in ports:
                 self.label("met3", net, x, top - 0.3)
             x += width / 2 + SPACE
-        missing = [net for net in ports if net not in ORDER or not any(track[0] == net for track in self.tracks)]
+        missing = [net for net in ports if net not in SPINES or not any(track[0] == net for track in self.tracks)]
         if missing:
             raise SystemExit(f"ports not drawn: {missing}")
         self.outline()
@@ -167,10 +170,11 @@ def main(path=GDS):
             row += mirrored(island) if i >= total // 2 else island
         return row + [dummy(length, width, body, lvt)]
 
-    # sink rows about the cascode row, each the one before it turned half a turn; the four hold
-    # the same nets and so are of one height, which keeps both sinks' centroids on one point
+    # four sink rows, the upper two the lower two turned half a turn; the four hold the same nets,
+    # so are of one height, which puts both sinks' centroids on one point. The cascode row goes on
+    # top, next to the bus cascodes, to keep the buses' spines short
     rows = [sink_row("xmsinko", "xmsinkd"), sink_row("xmsinkd", "xmsinko")]
-    rows = rows + [islands("xmsinkoc", "xmsinkdc")] + [mirrored(row) for row in rows[::-1]]
+    rows = rows + [mirrored(row) for row in rows[::-1]] + [islands("xmsinkoc", "xmsinkdc")]
     bottom = drawing.y
     for row in rows:
         drawing.row(spread(row, 0.33), 0.33)
