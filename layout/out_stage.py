@@ -8,7 +8,7 @@ top edge.
 import sys
 from pathlib import Path
 
-from devices import BAR_GAP, HEAD, PAD, ROOT, STRIPE, Cell, alternate, spread, subcircuit, width_of
+from devices import BAR_GAP, HEAD, PAD, ROOT, SD, STRIPE, Cell, alternate, spread, subcircuit, width_of
 
 GDS = ROOT / "build" / "layout" / "out_stage.gds"
 
@@ -177,7 +177,7 @@ def main(path=GDS):
     rows = rows + [mirrored(row) for row in rows[::-1]] + [islands("xmsinkoc", "xmsinkdc")]
     bottom = drawing.y
     for row in rows:
-        drawing.row(spread(row, 0.33), 0.33)
+        drawing.row(spread(row, SD), SD)
 
     # guard ring, joined to vssa where the vssa tracks cross its right side
     extent = drawing.cell.dbbox()
@@ -191,9 +191,9 @@ def main(path=GDS):
     # bus cascodes, bus in each island's middle
     channel = drawing.row(spread(islands("xmocas", "xmdcas"), BUS_SD), BUS_SD)
 
-    # dummy load: one body as in the schematic, current along y like every poly resistor of the
-    # converter. Its 10 um width puts 2.3 mA at 0.23 mA per um and keeps the mismatch near 0.3 %,
-    # and its heads span the whole width, so their contacts stay a small part of the 200 ohm
+    # dummy load: one body of the schematic's W and L, not split, so LVS sees its one device. Current
+    # runs along y as in every poly resistor of the converter, and the 10 um width carries 2.3 mA
+    # at 0.23 mA per um and holds the mismatch near 0.3 %
     _, (supply, load, _), sizes = devices["xrload"]
     width, length = sizes["w"], sizes["l"]
     strap = min(STRAP, width - 0.2)
