@@ -31,13 +31,13 @@ logic-bench: build/logic/dac_logic.v
 	$(PYTHON) -m withstanddac.logic_bench --out build/logic-bench
 
 # the drawn blocks, always redrawn, since their sizes come from the subcircuits in cells/
-BLOCKS := dac_core boost_amp
+BLOCKS := dac_core out_stage boost_amp
 
 layout: | build/python.stamp
 	@for block in $(BLOCKS); do echo "$(PYTHON_EXE) layout/$$block.py"; $(PYTHON_EXE) layout/$$block.py || exit 1; done
 
 # the committed pictures of the drawn blocks
-PICTURES := dac_core:doc/layout.png:600x1200
+PICTURES := dac_core:doc/layout.png:600x1200 out_stage:doc/layout_out_stage.png:600x764 boost_amp:doc/layout_boost_amp.png:600x738
 
 layout-png: layout
 	@for picture in $(PICTURES); do \
