@@ -31,7 +31,7 @@ vocas iout ocas 0
 xout ocas dump obus dbus cgate vgd iref vbc vdda vssa out_stage
 xamp dbus obus ampout ibamp vdda vssa boost_amp
 
-* estimated wire loads until the blocks are drawn
+* estimated wire loads of the routes between blocks, kept until the top level is drawn
 cwire_iref iref vssa 50f
 cwire_vbc vbc vssa 50f
 cwire_vgd vgd vssa 30f

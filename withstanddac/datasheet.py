@@ -295,7 +295,7 @@ POWERUP = """While the bias and the boost loop start, the output rises above its
 presented and rst_n released at {early:g} ns, as in the bench above, it peaks at {peak[0]:.2f} to {peak[1]:.2f} mA
 between {when[0]:.0f} and {when[1]:.0f} ns, against 1.75 mA settled. The excursion comes from the start of the
 loop, not from the code: with rst_n held low until {late:g} ns the output still rises to {held[0]:.2f} to {held[1]:.2f} mA
-at code 0 (zero scale {zero[0]:.2f} mA) in the same interval, and the step to code 128 after the release peaks at
+at code 0 (zero scale {zero[0]:.2f} mA) while rst_n is low, and the step to code 128 after the release peaks at
 {late_peak[0]:.3f} to {late_peak[1]:.3f} mA. A hold of {late:g} ns from the start of the supply ramp therefore bounds the
 output to {held[1]:.2f} mA until the first code, and no hold removes the excursion at zero scale. The
 table is `make powerup` (doc/powerup.csv), with the three drawn blocks extracted, on nominal devices.

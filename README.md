@@ -129,13 +129,29 @@ processes at low supply, fast nmos with slow pmos cold and slow nmos with fast p
 crossings` on 3d40c59; doc/crossings.rst gives their figures. Every binding row holds at every
 crossing.
 
-## Drawn core
+## Drawn blocks
 
-The core level, dac_core, is drawn by layout/dac_core.py with klayout.db (`make layout`, which
-writes build/layout/dac_core.gds). The script reads every device size and the ladder's connections
-from the subcircuits in cells/, so a change of size in a schematic moves the drawing with it. From
-the bottom, the core holds the ladder's resistors, its always-on dummy switches, the poly string
-that sets the dummies' gates with its current sink, the five ladder pairs, the unit array and the seven thermometer pairs; doc/layout.png shows it.
+Three blocks are drawn, each by its own short klayout.db script in layout/ over one device module,
+layout/devices.py, which holds the kit's primitives (transistor diffusions with their fingers, gate
+bars and dummy ends, taps and guard rings, res_high_po bodies, MIM capacitors, contacts, via stacks
+and labels). `make layout` draws them into build/layout/. Every script reads its device sizes and
+connections from the subcircuits in cells/, so a change of size in a schematic moves the drawing
+with it, and no placement or wiring order depends on the order of a set: tests/test_layout_repeat.py
+draws each block under two string-hash seeds and compares the merged geometry layer by layer.
+Each block's common-centroid groups are checked on the GDS by its own geometry test, which also
+fails on a copy with one device's fingers moved by 2 um.
+
+| Block | Script | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|---|
+| dac_core | layout/dac_core.py | 94.8 | 396.5 | 37570 |
+| out_stage | layout/out_stage.py | 99.4 | 126.6 | 12582 |
+| boost_amp | layout/boost_amp.py | 119.4 | 146.9 | 17535 |
+
+### Core
+
+The core level, dac_core, holds from the bottom the ladder's resistors, its always-on dummy
+switches, the poly string that sets the dummies' gates with its current sink, the five ladder
+pairs, the unit array and the seven thermometer pairs; doc/layout.png shows it.
 
 ![dac_core](doc/layout.png)
 
@@ -144,30 +160,62 @@ two-finger islands in two rows, with the cascode rows in the middle, a row of du
 top and at the bottom, and a dummy finger or island at both ends of every row. Every row holds
 each unit twice, at mirror places, and the rows of one device sit symmetrically about the middle
 of the array, so each unit's source and cascode gate area has its centroid on the array centre.
-tests/test_layout.py checks that on the GDS to 0.5 um, and that a copy with one unit's fingers
-moved fails. The sources return their current through a met3 sheet over the array.
+tests/test_layout.py checks that on the GDS to 0.5 um. The sources return their current through a
+met3 sheet over the array.
 
 Each R of the ladder is two 2R strings in parallel with their middles joined, so all 28 segments
 are alike. The first segment of every string is in the lower two rows and the second at the
 point-mirror place in the upper two, which puts the centroid of every R and 2R at the ladder's
 centre. Ladder nets run on 1.6 um met3 tracks and met4 spines, because a few ohms of wire in an
-arm are a visible error in its weight. Each switch pair is mirrored about its common source.
+arm are a visible error in its weight. Each switch pair is mirrored about its common source. The
+extraction holds capacitance only, so the ladder's wire resistance is kept small by construction
+(Design notes, Wire resistance in the drawn ladder).
 
-| Check, `signoff run signoff/core.toml` by .ci/run on 2026-12-26 (commit f3c978e) | Result |
-|---|---|
-| drc, KLayout deck and Magic full rules | no violation |
-| lvs | match |
-| pex | extracted, capacitance only |
-| core_dnl at tt, ss_cold, ss_hot, ff_hot, nominal devices (at most 0.5 LSB) | 0.0091, 0.0258, 0.0242, 0.0071 LSB |
-| strapped_cascode fault (one unit's cascode gate on vbn in the drawing) | caught by lvs |
-| single_size_dummy fault (series dummy next to the ladder input at branch size) | caught by core_dnl |
-| swapped_driver fault (outputs of one thermometer driver swapped) | caught by core_dnl |
-| Area | 94.8 um x 396.5 um, 37570 um2 |
+### Output stage
 
-The verdict of that run is SIGNOFF PASS.
+The two 750 uA standing sinks share four rows of 27 fingers on one gate and one source net, their
+drains in ABBA order with the second row swapped and the upper two rows the lower two turned half
+a turn, so both sinks' gate area has its centroid on one point. Their cascodes sit in one row
+above, in three-finger islands in ABBA order mirrored about the middle. A p-tap guard ring on vssa
+surrounds the five rows, and every row ends in dummies. Above the ring the two 80 um bus cascodes
+are sixteen two-finger islands in ABBA order, each with its bus in the middle strip, so that both
+buses see the same drain and source capacitance. The 200 ohm dummy load is one res_high_po body of
+the schematic's 10 um by 4.86 um with its current along y. Every port reaches the top edge on a
+labelled met3 spine; doc/layout_out_stage.png shows it.
 
-The extraction that core_dnl simulates holds capacitance only, so the ladder's wire resistance is
-kept small by construction (Design notes, Wire resistance in the drawn ladder).
+![out_stage](doc/layout_out_stage.png)
+
+### Boost amplifier
+
+The rows are right-aligned, each with its taps and a channel of met2 tracks, and the ports are
+labelled met1 spines at the right edge. The servo pair XA1/XA2 fills two rows of ten fingers, the
+second with the devices exchanged, in its own nwell on atail; the 1 pF integrator XCT lies over it
+with its met3 bottom plate on vssa, which shields the pair, and its top plate on trim. The input
+pair XM1/XM2 is ABBA five times in an nwell on tail, and XTL/XTR are mirrored in a well on ttail;
+XMF has its own well on out. The load mirror XAL/XAR is ABBA with dummies, and the fold mirror,
+the nmos and pmos cascodes and the top sources are mirrored pairs beside each other. The 0.29 pF
+compensation capacitor XCC has its bottom plate on inp, the dump bus, which already carries a large
+capacitance, rather than on ccz, where it would load the compensation. The start-up devices sit in
+a row of their own outside the matched groups. The fast nets (first, dl, the fold nodes, ccz, out
+and fsg) keep 0.6 um to their neighbours and the spines nearest the devices;
+doc/layout_boost_amp.png shows it.
+
+![boost_amp](doc/layout_boost_amp.png)
+
+### Checks
+
+CHECKS_TABLE
+
+The estimated wire loads of the connecting level, cells/dac_analog.spice, stand for the routes
+between blocks, which no drawn cell holds until the top level is drawn; the drawn cells' own wiring
+is extracted and was never part of an estimate, so none is reduced.
+
+| Net | Estimate (fF) | Net | Estimate (fF) |
+|---|---|---|---|
+| iout, dump | 100 each | iref, vbc, vsw | 50 each |
+| obus, dbus | 100 each | vgd | 30 |
+| cgate | 20 | ibamp | 20 |
+| gp0 to gp6, gn0 to gn6, lp0 to lp4, ln0 to ln4 | 10 each | | |
 
 ## Logic place and route
 
@@ -332,18 +380,21 @@ and the tests, which are what CI runs, with
 
 Both install the Python packages of requirements.txt first. `make logic` places and routes the
 logic through the stock OpenROAD flow and types its netlist into SPICE. `make test` draws the
-core, runs pytest on the extractors, the model, the logic netlist typer, the logic bench, the flow
-reader, the datasheet generator and the placement of the drawn core, then `signoff run` on the
-two configurations in signoff/ at once (a quarter of the cores for the core's, the rest for the
-converter's, each into its own log in build/, printed when both have ended), and last builds the
-datasheet from those runs into build/datasheet. .ci/run then prints signoff/pending.
+three blocks, runs pytest on the extractors, the model, the logic netlist typer, the logic bench,
+the flow reader, the datasheet generator and the placement of the drawn blocks, then `signoff run`
+on the converter's configuration beside the three drawn blocks' own, which run one after another
+on a quarter of the cores while the converter's takes the rest (each into its own log in build/,
+printed when all have ended), and last builds the datasheet from those runs into build/datasheet.
+.ci/run then prints signoff/pending.
 `make datasheet` writes doc/datasheet.rst and its plots from the runs in build/signoff (or
 RUNS=folder). `make sim BENCH=glitch CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the
 benches at the crossings of doc/crossings.rst, outside CI. `make dummies`, also outside CI, runs
 the ladder with and without its dummy switches over process, supply and temperature and writes
 doc/dummies.csv. `make seeds`, outside CI, runs the linearity bench with 30 mismatch samples at tt
 and ss_cold and writes doc/seeds.csv and doc/seed_steps.csv (Design notes, Thirty seeds at tt and
-ss_cold); it took 58 minutes of wall time on 8 cores.
+ss_cold); it took 58 minutes of wall time on 8 cores. `make powerup`, outside CI, runs the function
+bench at the four corners with rst_n released at 100 ns and at 700 ns and writes doc/powerup.csv,
+which the datasheet reads.
 
 The logic has its own testbenches in tests/logic/, run in Icarus by the logic bench (`make
 logic-bench`, or `signoff sim signoff/withstanddac.toml logic` after `make logic`). The
@@ -380,9 +431,9 @@ which also names every part that is not built yet.
 | cells/ | One hand-written SPICE subcircuit per block, the core level dac_core, the level dac_analog with every analog block, and the top level withstanddac |
 | rtl/ | dac_logic.sv |
 | benches/ | ngspice decks, one per bench, their shared static and clocked fixtures, the linearity bench's transient fixture, and the configurations of `make crossings` and `make dummies` |
-| withstanddac/ | Extractors run as the decks' post scripts, the linearity bench and the model, the logic bench, the flow reader, the datasheet generator and its plots, the dummies and seeds scripts, and the script that types the gate netlist into SPICE |
+| withstanddac/ | Extractors run as the decks' post scripts, the linearity bench and the model, the logic bench, the flow reader, the datasheet generator and its plots, the dummies, seeds and power-up scripts, and the script that types the gate netlist into SPICE |
 | tests/ | pytest, with written cases in tests/cases/, deliberate test bugs in tests/faults/ and the logic testbenches in tests/logic/ |
-| layout/ | The klayout.db script that draws the core, and the script of its picture (`make layout-png`) |
+| layout/ | The device module, one klayout.db script for each drawn block, and the script of their pictures (`make layout-png`) |
 | flow/ | The logic's OpenROAD flow configuration, constraints, hooks and run script (`make flow`) |
 | signoff/ | The locked limits, the configurations and the pending list |
-| doc/ | Datasheet and its plots, design review table, design notes, the crossings' figures, the dummies record, the thirty-seed record and the picture of the drawn core |
+| doc/ | Datasheet and its plots, design review table, design notes, the crossings' figures, the dummies, thirty-seed and power-up records and the pictures of the drawn blocks |
