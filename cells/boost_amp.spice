@@ -29,7 +29,7 @@ XMTR tr ptg vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=144 nf=16 ad=23.49 as=23.49 
 
 * compensation
 XRZ first ccz vssa sky130_fd_pr__res_high_po W=1 L=2 $ about 1 kohm, its zero buys back the follower phase
-XCC ccz inp sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 0.29 pF, returned to the dump bus so the gate follows that bus when a step moves it
+XCC ccz inp sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5 $ 0.37 pF, so that the loop rings less after a carry with the drawn block's wiring on first and ccz; returned to the dump bus so the gate follows that bus when a step moves it
 
 * follower, lifts the first stage to the cascode gate so that neither needs the last 0.1 V of supply
 XMFN fsg nsr vssa vssa sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ 20 uA, so the kick that a step couples into fsg decays in about 1 ns

@@ -1014,3 +1014,62 @@ runs and the core's twelve linearity runs from 56 to 15 minutes. With the core's
 beside the converter's (`make test`), .ci/run on a clean clone of f3c978e took 32 min 19 s of wall
 time and 185.5 CPU-minutes, against 58 min 11 s and 342 CPU-minutes on 3d40c59, and every static
 row agreed with the run of d3fc1d2 to 1.3e-5 LSB (INL, ss_cold sample 9); DNL to 1e-7 LSB.
+
+Glitch with the output stage and the amplifier drawn
+----------------------------------------------------
+
+With the output stage and the boost amplifier drawn and extracted beside the core, the midscale
+glitch at ff_hot rose from 12.03 pV·s (CI run of f3c978e, both blocks schematics) to 15.02 pV·s, over
+the 15 pV·s limit, and at tt from 9.58 to 12.20 pV·s, both in the 128 to 127 direction. Runs of
+`signoff sim signoff/withstanddac.toml glitch --corner tt` with one block drawn at a time put most
+of it on the amplifier: 10.63 pV·s with the output stage alone drawn and 11.68 pV·s with the
+amplifier alone. The extraction adds 41.5 fF of wiring on first, the node that the compensation
+sets, and 19.1 fF on ccz, of which 13.8 fF lies across XCC, so the loop's crossover at code 255 fell
+from 174 to 150 MHz at tt and from 164 to 138 MHz at ff_hot, with the phase margin nearly unchanged
+(61.0 against 60.1 degrees at ff_hot). The bus cascodes' own wiring, 117 fF on obus and 119 fF on
+dbus inside the output stage, adds the rest. Each attempt below changed one device of
+cells/boost_amp.spice, redrew the amplifier (DRC and LVS clean) and ran the glitch and loop benches
+with all three blocks drawn.
+
+.. list-table:: Glitch at ff_hot and loop with the drawn blocks
+   :header-rows: 1
+
+   * - Amplifier
+     - Glitch at ff_hot (pV·s)
+     - Phase margin at ff_hot (deg)
+     - Crossover at ff_hot, codes 0 and 255 (MHz)
+   * - as drawn first, XCC 0.29 pF, XRZ 1 kohm
+     - 15.02
+     - 61.0
+     - 163, 138
+   * - XCC 0.24 pF, to give back the crossover
+     - 16.29 (13.12 at tt)
+     - 50.0
+     - 184, 157
+   * - XRZ 1.5 kohm
+     - 15.02
+     - 60.3
+     - 163, 138
+   * - XRZ 0.7 kohm
+     - 15.06
+     - 56.1
+     - 157, 135
+   * - XCC 0.37 pF (kept)
+     - 13.83
+     - 65.7
+     - 134, 114
+
+A faster loop with less margin made the glitch worse, and the zero's resistor hardly moved it, so the
+glitch follows the loop's ringing after a carry rather than its speed. XCC is now 0.37 pF. The
+price is the step's settling tail: with all three blocks drawn, `signoff sim
+signoff/withstanddac.toml step --corner ss_hot,ss_cold` gave 7.46 ns up and 7.14 ns down at ss_hot
+and 6.13 and 5.77 ns at ss_cold, with 1.55 LSB left 5 ns after the edge at ss_hot, against the 10 ns
+limit (3.17 and 3.93 ns at ss_hot with both blocks schematics, and 3.71 and 3.81 ns with the output
+stage alone drawn). The crossover's design target of 150 MHz is missed further (signoff/pending).
+
+Magic extracts the servo's 0.35 um gate resistors XRA1 and XRA2 as res_high_po_0p35, the kit's
+model of that fixed width, about 6.1 kohm at L=5 against the 5 kohm of the schematic's generic
+res_high_po; LVS accepts the pair, and the extracted runs use the fixed-width model. The bus
+capacitance budget of 0.6 pF each was not measured on the extracted converter; a quick AC run of the
+output stage alone, with an approximate bias and not kept, read about 0.32 pF on obus at 100 MHz
+against 0.19 pF for its schematic.
