@@ -1060,12 +1060,14 @@ with all three blocks drawn.
      - 134, 114
 
 A faster loop with less margin made the glitch worse, and the zero's resistor hardly moved it, so the
-glitch follows the loop's ringing after a carry rather than its speed. XCC is now 0.37 pF. The
-price is the step's settling tail: with all three blocks drawn, `signoff sim
-signoff/withstanddac.toml step --corner ss_hot,ss_cold` gave 7.46 ns up and 7.14 ns down at ss_hot
-and 6.13 and 5.77 ns at ss_cold, with 1.55 LSB left 5 ns after the edge at ss_hot, against the 10 ns
-limit (3.17 and 3.93 ns at ss_hot with both blocks schematics, and 3.71 and 3.81 ns with the output
-stage alone drawn). The crossover's design target of 150 MHz is missed further (signoff/pending).
+glitch follows the loop's ringing after a carry rather than its speed. XCC is now 0.37 pF. With all
+three blocks drawn the step has a slow tail again: `signoff sim signoff/withstanddac.toml step
+--corner ss_hot,ss_cold` gave 7.46 ns up and 7.14 ns down at ss_hot and 6.13 and 5.77 ns at
+ss_cold, with 1.55 LSB left 5 ns after the edge at ss_hot, against the 10 ns limit (3.17 and 3.93 ns
+at ss_hot with both blocks schematics, and 3.71 and 3.81 ns with the output stage alone drawn).
+XCC is not its cause, since 0.33 pF gave 7.40 and 7.15 ns at ss_hot; the step was not run with the
+amplifier drawn at 0.29 pF, so which part of the drawn amplifier sets the tail is not yet shown. The
+crossover's design target of 150 MHz is missed further (signoff/pending).
 
 Magic extracts the servo's 0.35 um gate resistors XRA1 and XRA2 as res_high_po_0p35, the kit's
 model of that fixed width, about 6.1 kohm at L=5 against the 5 kohm of the schematic's generic
