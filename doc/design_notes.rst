@@ -1054,6 +1054,10 @@ with all three blocks drawn.
      - 15.06
      - 56.1
      - 157, 135
+   * - XCC 0.33 pF
+     - 14.47
+     - not run
+     - not run
    * - XCC 0.37 pF (kept)
      - 13.83
      - 65.7

@@ -35,36 +35,36 @@ a buf_8 so that the switch drivers see sharp edges of equal delay in both direct
 ## Results
 
 The figures below are printed in spec/table.md by `signoff run signoff/withstanddac.toml`
-(signoff 1.6c), run by .ci/run on a clean clone of commit f3c978e on 2026-12-26, at tt, ss_cold,
-ss_hot and ff_hot with ten mismatch samples where a row has them. The drawn core (unit cells,
-ladder and switch pairs) is simulated as extracted from its layout, with capacitance only, and the
-other blocks (bias, drivers, boost amplifier, output stage and the logic's routed cells) as
-schematics with estimated wire loads; signoff's status column says "on the schematic" because
-those blocks are not drawn. The model rows are the model's figures against the transistors of the
-same runs. The verdict of that run is SIGNOFF PASS: every binding row is met and every planted
-fault is caught. The two stretch rows are met too, INL at 0.361 LSB and SFDR at 55.24 dBc (ss_cold
-samples 7 and 1); an exact 8-bit converter sampled 50 times a period gives 55.83 dBc, so the SFDR
-stretch row leaves the converter 0.83 dB. doc/datasheet.rst is generated
-from this run by `make datasheet`.
+(signoff 1.6c), run by .ci/run on a clean clone of commit b78abfe on 2026-12-26, at tt, ss_cold,
+ss_hot and ff_hot with ten mismatch samples where a row has them. The three drawn blocks, the core
+(unit cells, ladder and switch pairs), the output stage and the boost amplifier, are simulated as
+extracted from their layouts, with capacitance only, and the bias generator, the drivers and the
+logic's routed cells as schematics, with the estimated wire loads of the routes between blocks
+(Drawn blocks); signoff's status column says "on the schematic" because those blocks are not
+drawn. The model rows are the model's figures against the transistors of the same runs. The
+verdict of that run is SIGNOFF PASS: every binding row is met and every planted fault is caught.
+The two stretch rows are met too, INL at 0.312 LSB and SFDR at 55.35 dBc (ss_cold samples 7 and
+2); an exact 8-bit converter sampled 50 times a period gives 55.83 dBc, so the SFDR stretch row
+leaves the converter 0.48 dB. doc/datasheet.rst is generated from this run by `make datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Clocked code sequence, settled error from the endpoint line, typical | at most 1 | 0.062285 | LSB | tt | 0.062285 | 0.062285 | met on the schematic |
-| Clocked code sequence, settled error from the endpoint line | at most 1 | 0.091504 | LSB | ss_cold | 0.062285 | 0.091504 | met on the schematic |
-| Full-scale current, 256 endpoint LSBs | at least 1.9, at most 2.1 | 2.0062 | mA | ff_hot | 1.9986 | 2.0062 | met on the schematic |
-| DNL over all 255 code steps, with mismatch | at most 0.5 | 0.33444 | LSB | ss_cold sample 3 | 0.097839 | 0.33444 | met on the schematic |
-| INL against the endpoint line, with mismatch | at most 1 | 0.36098 | LSB | ss_cold sample 7 | 0.098707 | 0.36098 | met on the schematic |
-| INL against the endpoint line, with mismatch (stretch) | at most 0.5 | 0.36098 | LSB | ss_cold sample 7 | 0.098707 | 0.36098 | met on the schematic (stretch) |
-| Full-scale current shift over 1.62 to 1.98 V | at most 0.5 | 0.10499 | LSB | ff_hot temp=85 | 0.038087 | 0.10499 | met on the schematic |
-| Full-scale to reference current ratio drift, -40 to 85 C | at most 1 | 0.21083 | % | ff_hot | 0.046095 | 0.21083 | met on the schematic |
-| Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 3.1704 | ns | ss_hot | 2.8522 | 3.1704 | met on the schematic |
-| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 3.9328 | ns | ss_hot | 3.2454 | 3.9328 | met on the schematic |
-| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 12.031 | pV·s | ff_hot | 7.852 | 12.031 | met on the schematic |
-| Power at code 255 with the 50 MHz clock running, output current included | at most 9 | 8.0042 | mW | tt | 8.0042 | 8.0042 | met on the schematic |
-| Power-up, from the start of the supply ramp until a code that splits the ladder is within 0.5 LSB | at most 1000 | 600.63 | ns | ss_cold | 489.74 | 600.63 | met on the schematic |
-| Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 60.111 | deg | ff_hot | 60.111 | 74.146 | met on the schematic |
-| Model worst DNL against the transistors, same mismatch draw | at most 0.15 | 0.0030018 | LSB | ss_cold sample 7 | 1.129e-05 | 0.0030018 | met on the schematic |
-| SFDR, 1 MHz sine at 50 MS/s, from the model (stretch) | at least 55 | 55.244 | dBc | ss_cold sample 1 | 55.244 | 56.525 | met on the schematic (stretch) |
+| Clocked code sequence, settled error from the endpoint line, typical | at most 1 | 0.078614 | LSB | tt | 0.078614 | 0.078614 | met on the schematic |
+| Clocked code sequence, settled error from the endpoint line | at most 1 | 0.10379 | LSB | ss_cold | 0.077462 | 0.10379 | met on the schematic |
+| Full-scale current, 256 endpoint LSBs | at least 1.9, at most 2.1 | 2.0063 | mA | ff_hot | 1.9986 | 2.0063 | met on the schematic |
+| DNL over all 255 code steps, with mismatch | at most 0.5 | 0.27533 | LSB | ss_cold sample 1 | 0.086377 | 0.27533 | met on the schematic |
+| INL against the endpoint line, with mismatch | at most 1 | 0.31157 | LSB | ss_cold sample 7 | 0.12556 | 0.31157 | met on the schematic |
+| INL against the endpoint line, with mismatch (stretch) | at most 0.5 | 0.31157 | LSB | ss_cold sample 7 | 0.12556 | 0.31157 | met on the schematic (stretch) |
+| Full-scale current shift over 1.62 to 1.98 V | at most 0.5 | 0.10548 | LSB | ff_hot temp=85 | 0.038088 | 0.10548 | met on the schematic |
+| Full-scale to reference current ratio drift, -40 to 85 C | at most 1 | 0.21078 | % | ff_hot | 0.046114 | 0.21078 | met on the schematic |
+| Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 7.4611 | ns | ss_hot | 6.1323 | 7.4611 | met on the schematic |
+| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 7.1396 | ns | ss_hot | 5.766 | 7.1396 | met on the schematic |
+| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 13.831 | pV·s | ff_hot | 9.1498 | 13.831 | met on the schematic |
+| Power at code 255 with the 50 MHz clock running, output current included | at most 9 | 8.0039 | mW | tt | 8.0039 | 8.0039 | met on the schematic |
+| Power-up, from the start of the supply ramp until a code that splits the ladder is within 0.5 LSB | at most 1000 | 619.75 | ns | ss_cold | 490.05 | 619.75 | met on the schematic |
+| Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 65.665 | deg | ff_hot | 65.665 | 76.568 | met on the schematic |
+| Model worst DNL against the transistors, same mismatch draw | at most 0.15 | 0.0016041 | LSB | ss_hot sample 10 | 2.0714e-05 | 0.0016041 | met on the schematic |
+| SFDR, 1 MHz sine at 50 MS/s, from the model (stretch) | at least 55 | 55.352 | dBc | ss_cold sample 2 | 55.352 | 56.908 | met on the schematic (stretch) |
 | Self-checking RTL bench against the reference model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Routing and DRC violations from the stock OpenROAD flow | at most 0 | 0 | count | tt | 0 | 0 | met |
@@ -76,12 +76,14 @@ bus's 750 uA standing sink, which flows into iout at every code.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Zero-scale current, zero_scale_ma (mA) | 0.7499 | 0.7521 | 0.7510 | 0.7482 | function |
-| Worst bus offset change across a thermometer carry, carry_offset_mv (mV) | 0.0029 | 0.0020 | 0.0045 | 0.025 | linearity |
-| Bus offset at code 128 over ten samples, standard deviation (mV) | 0.46 | 0.47 | 0.47 | 0.47 | linearity |
-| Low-frequency loop gain, worse of codes 0 and 255, loop_gain_db (dB) | 78.4 | 76.2 | 75.7 | 77.4 | loop |
-| Error 5 ns after the clock edge, worse step, error_5ns_lsb (LSB) | | 0.164 | 0.184 | | step |
-| Skew of the thermometer current after the ladder current, 127 to 128 and back, skew_up_ps and skew_down_ps (ps) | -28, -21 | +1, -1 | -15, -19 | -29, -22 | glitch |
+| Zero-scale current, zero_scale_ma (mA) | 0.7500 | 0.7476 | 0.7475 | 0.7518 | function |
+| Output peak during power-up, code 128, rst_n released at 100 ns, powerup_peak_ma (mA) | 2.554 | 2.522 | 2.516 | 2.474 | function |
+| Worst bus offset change across a thermometer carry, carry_offset_mv (mV) | 0.0024 | 0.0022 | 0.0036 | 0.019 | linearity |
+| Bus offset at code 128 over ten samples, standard deviation (mV) | 0.38 | 0.36 | 0.37 | 0.37 | linearity |
+| Low-frequency loop gain, worse of codes 0 and 255, loop_gain_db (dB) | 75.2 | 73.3 | 72.6 | 74.3 | loop |
+| Loop crossover at code 255 and code 0 (MHz) | 124, 143 | 121, 158 | 99, 114 | 114, 134 | loop |
+| Error 5 ns after the clock edge, worse step, error_5ns_lsb (LSB) | | 0.255 | 1.55 | | step |
+| Skew of the thermometer current after the ladder current, 127 to 128 and back, skew_up_ps and skew_down_ps (ps) | -17, -21 | +2, -7 | -6, -22 | -25, -23 | glitch |
 | Output current noise density at 1 MHz, code 128, ten samples, noise_pa_rthz (pA/√Hz, .noise estimate) | 195 to 198 | 190 to 194 | 196 to 199 | 199 to 202 | linearity |
 
 Power-up is now taken at code 128, which splits the ladder, so it includes the start of the boost
@@ -89,34 +91,43 @@ loop and the offset servo; the function bench presents that code from the start 
 and releases rst_n at 100 ns (Design notes, Power-up at a split code). The core configuration's run
 (`signoff run signoff/core.toml`, same CI run) gave SIGNOFF PASS with core_dnl at most 0.026 LSB
 (ss_cold) and its three faults caught; the configuration of the converter caught the decoder
-fault.
+fault. The output stage's and the amplifier's own configurations gave SIGNOFF PASS too (Drawn
+blocks). With the amplifier drawn the step has a slow tail again (1.55 LSB left 5 ns after the edge
+at ss_hot, settled at 7.46 ns against 10) and the loop crosses over at 99 to 124 MHz at code 255,
+under the 150 MHz design target; both stand in signoff/pending (Design notes, Glitch with the
+output stage and the amplifier drawn).
 
 ## Cost of CI
 
-.ci/run on a clean clone of f3c978e, with HOME an empty folder and CI=true, took 32 min 19 s of
-wall time on 8 cores and 185.5 CPU-minutes (user and system time of the whole run, /usr/bin/time
--v), alone on the machine, against the aim of 30 min and 150 CPU-minutes, which it misses by 2.3
-min and 35.5 CPU-minutes (signoff/pending). The same command on 3d40c59 had taken 58 min 11 s and
-342 CPU-minutes on this machine, and on b3a094b 43 min 50 s and 243 CPU-minutes on an earlier,
-faster one. Two changes made the difference. The static decks continue each .dc from the point
-before instead of solving every code from scratch by gmin stepping (Design notes, Continued static
-sweeps), and `make test` runs the core's configuration beside the converter's, on two and six
-cores, instead of after it. The minutes by bench below are the run folders' file times (from the
-deck written to the log's last line), summed over the runs; with eight simulations on eight cores
-an ngspice run takes about twice the CPU time that it takes alone, and the linearity bench's own
-count of ngspice CPU time is 69 of its 71 minutes.
+.ci/run on a clean clone of b78abfe, with HOME an empty folder and CI=true, took 42 min 59 s of
+wall time on 8 cores and 248.8 CPU-minutes (user and system time of the whole run, /usr/bin/time
+-v), against the aim of 30 min and 150 CPU-minutes and the bound of 174, which it misses by 13 min
+and 98.8 CPU-minutes (signoff/pending). Another simulation of this work shared the machine for the
+run's first six minutes, while it drew, tested and routed. Two changes saved most of what the
+run had cost before: the static decks continue each .dc from the point before instead of solving
+every code from scratch by gmin stepping (Design notes, Continued static sweeps), and `make test`
+runs the drawn blocks' configurations beside the converter's. .ci/run on f3c978e, with those
+changes but the output stage and the amplifier still schematics, took 32 min 19 s and 185.5
+CPU-minutes, and on 3d40c59, before them, 58 min 11 s and 342 CPU-minutes, both alone on this
+machine; b3a094b had taken 43 min 50 s and 243 CPU-minutes on an earlier, faster one. Drawing the
+two blocks then added about a quarter to every run of the converter, whose netlist now carries
+their fingers and wiring, and the output stage's own configuration adds two step runs. The minutes
+by bench below are the run folders' file times (from the deck written to the log's last line),
+summed over the runs of b78abfe; with eight simulations on eight cores an ngspice run takes about
+twice the CPU time that it takes alone.
 
 | Bench | Runs | Minutes | Each |
 |---|---|---|---|
-| linearity (withstanddac), sweep and model | 40 | 70.9 | 1.8 |
-| glitch | 4 | 47.4 | 11.8 |
-| function | 4 | 32.4 | 8.1 |
-| step | 2 | 14.6 | 7.3 |
-| linearity (core), with its two faults | 12 | 14.7 | 1.2 |
-| power | 1 | 3.4 | 3.4 |
-| tempco, supply, flow, loop, logic, decoder fault | 23 | 4.8 | |
+| linearity (withstanddac), sweep and model | 40 | 91.9 | 2.3 |
+| glitch | 4 | 60.0 | 15.0 |
+| function | 4 | 41.3 | 10.3 |
+| step (withstanddac) | 2 | 17.0 | 8.5 |
+| step (out_stage) | 2 | 14.4 | 7.2 |
+| linearity (core), with its two faults | 12 | 15.3 | 1.3 |
+| power | 1 | 4.3 | 4.3 |
+| tempco, supply, flow, loop (both configurations), logic, decoder fault | 27 | 6.5 | |
 
-The clocked benches now hold most of the cost: the glitch, function and step benches run the whole
+The clocked benches hold most of the cost: the glitch, function and step benches run the whole
 converter with the routed logic's transistor-level cells, and the glitch bench keeps the default
 maximum step of 10 ps over its 332 ns, because no larger one leaves its skews within 1 % (Design
 notes, Maximum time step of the clocked benches). In the static sweep one code in nine (tt) to one
@@ -145,7 +156,7 @@ fails on a copy with one device's fingers moved by 2 um.
 |---|---|---|---|---|
 | dac_core | layout/dac_core.py | 94.8 | 396.5 | 37570 |
 | out_stage | layout/out_stage.py | 99.4 | 126.6 | 12582 |
-| boost_amp | layout/boost_amp.py | 119.4 | 146.9 | 17535 |
+| boost_amp | layout/boost_amp.py | 119.4 | 148.4 | 17714 |
 
 ### Core
 
@@ -204,7 +215,20 @@ doc/layout_boost_amp.png shows it.
 
 ### Checks
 
-CHECKS_TABLE
+Each drawn block has its own configuration of kind analog, which simulates that block extracted and
+the others as schematics. The run of .ci/run on a clean clone of b78abfe gave SIGNOFF PASS on all
+three:
+
+| Check | dac_core (signoff/core.toml) | out_stage (signoff/out_stage.toml) | boost_amp (signoff/boost_amp.toml) |
+|---|---|---|---|
+| drc, KLayout deck and Magic full rules | no violation | no violation | no violation |
+| lvs | match | match | match |
+| pex | extracted, capacitance only | extracted, capacitance only | extracted, capacitance only |
+| Locked row | core_dnl 0.0091, 0.0258, 0.0242, 0.0071 LSB at tt, ss_cold, ss_hot, ff_hot (at most 0.5) | out_stage_settling 3.79, 4.37 ns at ss_cold, ss_hot (at most 10) | amp_phase_margin 74.7, 79.6, 76.5, 69.0 deg at tt, ss_cold, ss_hot, ff_hot (at least 45) |
+| Faults | strapped_cascode caught by lvs; single_size_dummy and swapped_driver caught by core_dnl | none | none |
+
+The core's faults are one unit's cascode gate drawn on vbn, the series dummy next to the ladder
+input at branch size, and the outputs of one thermometer driver swapped.
 
 The estimated wire loads of the connecting level, cells/dac_analog.spice, stand for the routes
 between blocks, which no drawn cell holds until the top level is drawn; the drawn cells' own wiring
