@@ -204,7 +204,7 @@ second with the devices exchanged, in its own nwell on atail; the 1 pF integrato
 with its met3 bottom plate on vssa, which shields the pair, and its top plate on trim. The input
 pair XM1/XM2 is ABBA five times in an nwell on tail, and XTL/XTR are mirrored in a well on ttail;
 XMF has its own well on out. The load mirror XAL/XAR is ABBA with dummies, and the fold mirror,
-the nmos and pmos cascodes and the top sources are mirrored pairs beside each other. The 0.29 pF
+the nmos and pmos cascodes and the top sources are mirrored pairs beside each other. The 0.37 pF
 compensation capacitor XCC has its bottom plate on inp, the dump bus, which already carries a large
 capacitance, rather than on ccz, where it would load the compensation. The start-up devices sit in
 a row of their own outside the matched groups. The fast nets (first, dl, the fold nodes, ccz, out
