@@ -7,18 +7,16 @@ RUNS holds withstanddac/ and core/ as `signoff run` leaves them (build/signoff),
 import csv
 import datetime
 import json
-import re
 import subprocess
 import sys
 import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-from .records import RecordError
+from .records import RecordError, bench_figures
 from . import dummies, plots, powerup
 
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 # parameter, row or (bench, figure), conditions, unit, source
@@ -75,30 +73,6 @@ def read_values(path):
             except (KeyError, TypeError, ValueError):
                 raise RecordError(f"{path}: unreadable line {line}") from None
     return rows
-
-
-def bench_figures(folder, bench, log):
-    """{where: {figure: value}} from every run folder of a bench, read from its log."""
-    runs = {}
-    top = folder / bench
-    if not top.is_dir():
-        raise RecordError(f"{top}: no runs of bench {bench}")
-    for run in sorted(top.iterdir()):
-        path = run / log
-        if not path.is_file():
-            raise RecordError(f"{path}: no log")
-        found = {}
-        for line in path.read_text().splitlines():
-            match = FIGURE.match(line)
-            if match:
-                try:
-                    found[match[1]] = float(match[2])
-                except ValueError:
-                    continue
-        runs[run.name.replace("_sample_", " sample ")] = found
-    if not runs:
-        raise RecordError(f"{top}: no runs")
-    return runs
 
 
 def corner_of(where):

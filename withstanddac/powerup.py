@@ -4,7 +4,7 @@ import csv
 import sys
 from pathlib import Path
 
-from .records import RecordError
+from .records import RecordError, bench_figures
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 FIGURES = ("powerup_peak_ma", "powerup_peak_ns", "reset_peak_ma", "zero_scale_ma", "powerup_ns")
@@ -12,27 +12,17 @@ FIGURES = ("powerup_peak_ma", "powerup_peak_ns", "reset_peak_ma", "zero_scale_ma
 COLUMNS = ("release_ns", "corner", *FIGURES)
 
 
-def printed(path):
-    found = {}
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition("=")
-        if value:
-            try:
-                found[name.strip()] = float(value)
-            except ValueError:
-                raise RecordError(f"{path}: unreadable line {line!r}") from None
-    return found
-
-
 def rows(folder, release_ns):
+    runs = bench_figures(Path(folder) / "spec", "function", "post.log")
     found = []
     for corner in CORNERS:
-        runs = sorted(Path(folder).glob(f"spec/function/{corner}*/post.log"))
-        if len(runs) != 1:
-            raise RecordError(f"{folder}: {len(runs)} function runs at {corner}, where one is expected")
-        figures = printed(runs[0])
+        # a run folder is the corner's name, with the --at setting after it
+        chosen = [where for where in runs if where == corner or where.startswith(f"{corner}_release_")]
+        if len(chosen) != 1:
+            raise RecordError(f"{folder}: {len(chosen)} function runs at {corner}, where one is expected")
+        figures = runs[chosen[0]]
         if missing := [name for name in FIGURES if name not in figures]:
-            raise RecordError(f"{runs[0]}: no {', '.join(missing)}")
+            raise RecordError(f"{folder}: no {', '.join(missing)} in the function run at {corner}")
         found.append([f"{release_ns:g}", corner, *(f"{figures[name]:.4g}" for name in FIGURES)])
     return found
 

@@ -1,9 +1,14 @@
 """Tables written by ngspice's wrdata, with wr_singlescale and wr_vecnames set."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
+
+
+# a figure as a bench prints it, "name = value"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class RecordError(ValueError):
@@ -48,3 +53,27 @@ def report(figures):
     """Print figures as 'name = value', the form that the benches use."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def bench_figures(folder, bench, log):
+    """{where: {figure: value}} from every run folder of a bench, read from its log."""
+    runs = {}
+    top = folder / bench
+    if not top.is_dir():
+        raise RecordError(f"{top}: no runs of bench {bench}")
+    for run in sorted(top.iterdir()):
+        path = run / log
+        if not path.is_file():
+            raise RecordError(f"{path}: no log")
+        found = {}
+        for line in path.read_text().splitlines():
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    found[match[1]] = float(match[2])
+                except ValueError:
+                    continue
+        runs[run.name.replace("_sample_", " sample ")] = found
+    if not runs:
+        raise RecordError(f"{top}: no runs")
+    return runs
