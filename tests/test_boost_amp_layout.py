@@ -1,42 +1,19 @@
 """Common-centroid placement of the boost amplifier's input pair, servo pair and servo load, read from the built GDS."""
 
-from collections import defaultdict
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
+from gates import centroid, gate_areas, moved, read
+
 GDS = Path(__file__).parent.parent / "build" / "layout" / "boost_amp.gds"
-POLY, DIFF = (66, 20), (65, 20)
-GROUP_PROPERTY = 1
 LIMIT_UM = 0.5
 PAIRS = [("xm1", "xm2"), ("xa1", "xa2"), ("xal", "xar")]
 
 
-def read(path):
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run make layout")
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
-
-
 def centroids(layout):
     """{device: (gate area um2, x um, y um)} from poly over diffusion, by the tag on each gate's poly."""
-    top = layout.top_cell()
-    diff = db.Region(top.begin_shapes_rec(layout.layer(*DIFF)))
-    sums = defaultdict(lambda: [0.0, 0.0, 0.0])
-    for shape in top.shapes(layout.layer(*POLY)).each():
-        tag = shape.property(GROUP_PROPERTY)
-        if not tag or tag == "dummy":
-            continue
-        for gate in (db.Region(shape.polygon) & diff).each():
-            area = gate.area() * layout.dbu ** 2
-            centre = gate.bbox().center()
-            sums[tag][0] += area
-            sums[tag][1] += area * centre.x * layout.dbu
-            sums[tag][2] += area * centre.y * layout.dbu
-    return {tag: (area, x / area, y / area) for tag, (area, x, y) in sums.items()}
+    return {tag: centroid(gates) for tag, gates in gate_areas(layout).items() if tag != "dummy"}
 
 
 def offsets(layout, pair):
@@ -61,12 +38,4 @@ def test_pair_centroids_at_the_common_centre(pair):
 
 @pytest.mark.parametrize("pair", PAIRS, ids="/".join)
 def test_moved_fingers_are_caught(pair, tmp_path):
-    layout = read(GDS)
-    shapes = layout.top_cell().shapes(layout.layer(*POLY))
-    moved = [shape for shape in shapes.each() if shape.property(GROUP_PROPERTY) == pair[0]]
-    assert moved
-    for shape in moved:
-        shape.transform(db.Trans(db.Vector(round(2.0 / layout.dbu), 0)))
-    copy = tmp_path / "moved.gds"
-    layout.write(str(copy))
-    assert offsets(read(copy), pair)[pair[0]] > LIMIT_UM
+    assert offsets(read(moved(GDS, pair[0], tmp_path)), pair)[pair[0]] > LIMIT_UM
