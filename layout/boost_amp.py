@@ -299,8 +299,6 @@ def main(path=GDS):
 
     drawing.finish(ports)
     drawing.write(path)
-    box = drawing.cell.dbbox()
-    print(f"boost_amp: {box.width():.2f} x {box.height():.2f} um, {path}")
 
 
 if __name__ == "__main__":

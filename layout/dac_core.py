@@ -341,8 +341,6 @@ def main(path=GDS):
 
     drawing.finish(ports)
     drawing.write(path)
-    box = drawing.cell.dbbox()
-    print(f"dac_core: {box.width():.2f} x {box.height():.2f} um, {path}")
 
 
 def unit_rows(fingers):

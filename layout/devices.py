@@ -257,8 +257,11 @@ class Cell:
         return bottom, top
 
     def write(self, path):
+        """Write the GDS and say its size."""
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
+        box = self.cell.dbbox()
+        print(f"{self.cell.name}: {box.width():.2f} x {box.height():.2f} um, {path}")
 
     def dummy_ends(self, x0, y0, length, width, tokens, lvt, tags=None, sd=SD, pmos=False):
         """mos() with one dummy finger added at each end of the diffusion, from x0.

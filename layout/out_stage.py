@@ -207,8 +207,6 @@ def main(path=GDS):
 
     drawing.finish(ports)
     drawing.write(path)
-    box = drawing.cell.dbbox()
-    print(f"out_stage: {box.width():.2f} x {box.height():.2f} um, {path}")
 
 
 if __name__ == "__main__":
