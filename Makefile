@@ -62,13 +62,13 @@ sim: logic
 pytest: python layout
 	$(PYTHON) -m pytest -q tests
 
-# the converter's configuration beside the drawn blocks' own, which run one after another on a quarter
-# of the cores (at least one) and end inside the converter's run; each writes its own log, shown
-# when all have ended
+# the converter's configuration on every core, beside the drawn blocks' own, which run one after another
+# on a quarter of the cores more (at least one), so that no core stands idle once they have ended; each
+# writes its own log, shown when all have ended
 BLOCK_CONFIGS := core out_stage boost_amp
 CORES := $(shell nproc)
 BLOCK_JOBS := $(shell n=$(CORES); j=$$((n / 4)); [ $$j -ge 1 ] || j=1; echo $$j)
-CONVERTER_JOBS := $(shell n=$(CORES); j=$$((n - n / 4)); [ $$j -ge 1 ] || j=1; echo $$j)
+CONVERTER_JOBS := $(CORES)
 
 signoff: logic layout
 	@mkdir -p build

@@ -1,5 +1,10 @@
 .include ../cells/withstanddac.spice
 
+* the transient runs factor the matrix with KLU, which gave the same figures as Sparse 1.3 in 30 to 40 %
+* less CPU (Design notes, Sparse solver of the transient benches); .dc stays on Sparse, where KLU lost
+* the continued sweep, and .noise, which KLU breaks, is in no deck that includes this file
+.option klu
+
 * reference, 50 uA from the deck with 10 Mohm here
 rref iref 0 10meg
 

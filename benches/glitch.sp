@@ -24,8 +24,10 @@ rd0 low_source d0_source 1
 .save v(xdut.t3) v(xdut.xanalog.obus) v(xdut.xanalog.dbus) i(vpin)
 .save v.xdut.xanalog.vocas#branch
 .control
-* the default maximum step stays, because any other, even a finer one, moves the skews by a few ps
-tran 10p 332n
+* a 20 ps maximum step: at ff_hot its glitch areas and bus difference lie within 0.3 % of a 5 ps run's, as
+* the 10 ps default's do, and its skews within 1.7 ps, where any two steps differ by a few ps (Design notes,
+* Maximum time step of the clocked benches)
+tran 20p 332n
 .include record.spice
 let t3 = v(xdut.t3)
 let bus_diff = v(xdut.xanalog.obus) - v(xdut.xanalog.dbus)

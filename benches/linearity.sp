@@ -17,12 +17,26 @@ unset ngbehavior
 echo "*ng_script" > continue.ngs
 source continue.ngs
 option reltol=1e-6 abstol=1e-14 vntol=1e-9
-dc vcode 0 255 1
-let iout = i(vload)
+* unit 8's saturation voltages at every code, not only at the sweep's last
+save all @m.xladder_copy.xmsource.msky130_fd_pr__nfet_01v8[vdsat] @m.xladder_copy.xmcascode.msky130_fd_pr__nfet_01v8[vdsat]
+* from code 255 down: a continued point that fails falls back to gmin stepping from scratch, and downward
+* that happened at fewer codes at tt, ss_cold and ss_hot, though at more at ff_hot, for 18 % fewer Newton
+* iterations over two mismatch samples a corner (Design notes, Direction of the static sweep)
+dc vcode 255 0 -1
+set sweep = $curplot
+let iout_down = i(vload)
 * unit 8 headroom, Vds - Vdsat of its source and cascode
-let source_margin = v(xladder_copy.mid) - @m.xladder_copy.xmsource.msky130_fd_pr__nfet_01v8[vdsat]
-let cascode_margin = v(ladder_copy) - v(xladder_copy.mid) - @m.xladder_copy.xmcascode.msky130_fd_pr__nfet_01v8[vdsat]
-let bus_offset = v(xdut.obus) - v(xdut.dbus)
+let source_down = v(xladder_copy.mid) - @m.xladder_copy.xmsource.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_down = v(ladder_copy) - v(xladder_copy.mid) - @m.xladder_copy.xmcascode.msky130_fd_pr__nfet_01v8[vdsat]
+let offset_down = v(xdut.obus) - v(xdut.dbus)
+* the record runs from code 0 up, in a plot of its own whose scale is the code
+setplot new
+let code = vector(256)
+setscale code
+let iout = {$sweep}.iout_down[255,0]
+let source_margin = {$sweep}.source_down[255,0]
+let cascode_margin = {$sweep}.cascode_down[255,0]
+let bus_offset = {$sweep}.offset_down[255,0]
 set wr_singlescale
 set wr_vecnames
 wrdata linearity.txt iout source_margin cascode_margin bus_offset

@@ -1,5 +1,9 @@
 .include ../cells/dac_analog.spice
 
+* a transient alone: factored with KLU, as the clocked benches are (Design notes, Sparse solver of the
+* transient benches)
+.option klu
+
 * reference, 50 uA with 10 Mohm
 iref 0 iref_source 50u
 rref iref_source 0 10meg

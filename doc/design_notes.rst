@@ -1079,3 +1079,153 @@ res_high_po; LVS accepts the pair, and the extracted runs use the fixed-width mo
 capacitance budget of 0.6 pF each was not measured on the extracted converter; a quick AC run of the
 output stage alone, with an approximate bias and not kept, read about 0.32 pF on obus at 100 MHz
 against 0.19 pF for its schematic.
+
+
+Sparse solver of the transient benches
+--------------------------------------
+
+ngspice 45 here factors the matrix with Sparse 1.3 unless a deck asks for KLU. The decks that
+CI wrote for b78abfe (all three blocks drawn and extracted) were run directly with ngspice, once as
+written and once with `.option klu` added, with signoff's start-up file; four to eight runs shared
+the machine, so CPU times compare only within a row. Every figure below is the extractor's output
+from each record, and each pair of records has the same number of time points.
+
+.. list-table:: Sparse 1.3 and KLU, decks of b78abfe
+   :header-rows: 1
+
+   * - Deck and corner
+     - Figures, Sparse and KLU
+     - CPU, Sparse and KLU
+   * - function, tt
+     - the same in every printed digit (error_lsb 0.0786136, powerup_ns 517.623); the load current
+       within 1 nA and the time points within 3.2 ps
+     - 700 s, 420 s
+   * - glitch, tt
+     - the same in every printed digit (11.387 pV·s, skews -17.15 and -21.16 ps)
+     - 1110 s, 774 s
+   * - glitch, ff_hot
+     - KLU gave CI's figures in every printed digit (13.8314 pV·s)
+     - CI's run, 760 s
+   * - step, ss_hot (`signoff sim`)
+     - 7.46105 and 7.13957 ns against CI's 7.46105 and 7.13958 ns
+     - not timed
+   * - linearity bench's step deck, ss_cold, sample 9
+     - every column within 1e-13 A or 6 pV
+     - 34 s, 25 s
+   * - linearity bench's sweep, ss_cold, sample 9
+     - after the first code, gmin stepping and then source stepping failed at nearly every code
+       and each fell back to a transient operating point; stopped after 12 min at about code 8
+     - 244 s (Sparse), not finished
+
+benches/clocked.spice, which the glitch, function, step and power decks include, and
+benches/model_step.spice, the linearity bench's step deck, now ask for KLU. The static decks stay on
+Sparse, and so does the blocks deck of the linearity bench, whose .noise KLU breaks.
+
+The glitch bench's maximum step was then held against a 5 ps run at ff_hot, the corner that binds
+its row, all three with KLU on the deck of b78abfe.
+
+.. list-table:: Glitch bench at ff_hot, KLU
+   :header-rows: 1
+
+   * - Maximum step
+     - 127 to 128
+     - 128 to 127
+     - Bus difference
+     - Skew up, down
+     - CPU
+   * - 5 ps
+     - 10.3625 pV·s
+     - 13.8403 pV·s
+     - 31.539 mV
+     - -24.42, -23.00 ps
+     - 1327 s
+   * - 10 ps (the deck before)
+     - 10.3901 pV·s
+     - 13.8314 pV·s
+     - 31.547 mV
+     - -24.92, -23.32 ps
+     - 760 s
+   * - 20 ps (chosen)
+     - 10.3746 pV·s
+     - 13.8664 pV·s
+     - 31.621 mV
+     - -25.60, -24.69 ps
+     - 429 s
+
+At 20 ps the glitch areas and the bus difference lie within 0.3 % of the 5 ps run, as the 10 ps
+run's do, and the skews within 1.7 ps, where 10 ps is 0.5 ps off; the skews are read on a shoulder
+that moves with any change of the time grid (Maximum time step of the clocked benches). The glitch
+bench now takes `tran 20p 332n`. Before the blocks were drawn, 20 ps had been within 1.2 % of 10 ps
+at tt and ss_cold, which is what kept the default then; the 5 ps run at ff_hot shows that the 10 ps
+record is itself 0.3 % from a finer one.
+
+
+Direction of the static sweep
+-----------------------------
+
+The continued sweep of the linearity deck still falls back to gmin stepping at some codes (Continued
+static sweeps), and each fallback starts from scratch: with `rusage all` after the sweep, codes 0 to
+40 at ss_cold with mismatch sample 9 took 7468 Newton iterations with 9 fallbacks, nearly all of them
+in the fallbacks, and 73 % of the CPU time went into loading the devices. The fallbacks fall at codes
+0 (the first point), 1, 2, 14 and 16 of the first seventeen codes, and are not a matter of iteration
+count or tolerance. Copies of CI's sweep deck of b78abfe, run directly with ngspice on codes 0 to 40
+or 0 to 2, gave:
+
+- itl2 of 40, 50, 100, 400 or 2000 in place of 15: the same fallbacks; 400 and 2000 only took longer.
+- reltol=1e-3, abstol=1e-12 and vntol=1e-6 on codes 0 to 2: the same three fallbacks.
+- vntol=1e-8, abstol=1e-12, rshunt of 1e12 or 1e14 ohm, gminfactor of 3 or 10: 8 or 9 fallbacks in
+  41 codes, against 9.
+- codes in steps of 0.5 and 0.25, with every bit ramped linearly between two codes: 7 fallbacks in
+  81 points and 12 in 161, so a small step does not avoid them.
+- spice3 gmin stepping (gminsteps of 3 to 20): at every code that the logs reached it failed, and so
+  did source stepping, before a transient operating point; stopped after 300 s.
+- KLU: see Sparse solver of the transient benches.
+
+Only the direction of the sweep changed the count. Over two mismatch samples a corner of CI's decks,
+all 256 codes each way:
+
+.. list-table:: Newton iterations of the linearity sweep, up and down
+   :header-rows: 1
+
+   * - Corner, sample
+     - Upward (fallbacks)
+     - Downward (fallbacks)
+   * - tt, 1
+     - 17,123 (31)
+     - 8,722 (15)
+   * - tt, 4
+     - 21,310 (36)
+     - 16,709 (28)
+   * - ss_cold, 9
+     - 53,166 (66)
+     - 36,851 (45)
+   * - ss_cold, 3
+     - 60,900 (75)
+     - 44,709 (54)
+   * - ss_hot, 3
+     - 13,167 (18)
+     - 8,872 (11)
+   * - ss_hot, 7
+     - 13,398 (18)
+     - 8,115 (10)
+   * - ff_hot, 2
+     - 23,745 (43)
+     - 33,405 (63)
+   * - ff_hot, 5
+     - 28,055 (51)
+     - 32,074 (59)
+
+Downward takes 18 % fewer iterations in all, fewer at three corners and more at ff_hot in both of
+its samples; one direction is used at every corner. benches/linearity.sp, which the core
+configuration and the linearity bench run, now sweeps from 255 to 0 and writes its record from code
+0 up, in a plot of its own whose scale is the code, so that every reader of the record and the
+extractor's check of the codes are unchanged. The load current of every code agrees with the upward
+sweep within 3.3e-10 A at ss_cold and 2e-11 A at the other corners (samples 1, 3, 2 and 9 at tt,
+ss_hot, ff_hot and ss_cold), and DNL and INL agree in every printed digit.
+
+The deck used to subtract the saturation voltages that ngspice gives after the sweep, those of its
+last code (255), from the node voltages of every code, so the cascode margins at codes 0 to 128 were
+read against code 255's Vdsat. The deck now saves both saturation voltages at every code. The source
+margins do not move (0.2 uV at most), and the cascode margins at codes 0, 16, 31 and 128 fall by 0.2
+to 1.3 mV (ss_hot sample 1, code 0: 47.75 mV against 49.01 mV); code 255 is unchanged. No row of the
+specification reads these margins.
