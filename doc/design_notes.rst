@@ -1229,3 +1229,35 @@ read against code 255's Vdsat. The deck now saves both saturation voltages at ev
 margins do not move (0.2 uV at most), and the cascode margins at codes 0, 16, 31 and 128 fall by 0.2
 to 1.3 mV (ss_hot sample 1, code 0: 47.75 mV against 49.01 mV); code 255 is unchanged. No row of the
 specification reads these margins.
+
+In CI on a clean clone of 5ac076f the forty sweeps of the linearity bench fell back to gmin stepping
+1495 times, against 1789 in the upward sweeps of b78abfe's run: 299 against 394 at tt, 257 against
+420 at ss_cold, 104 against 170 at ss_hot and 835 against 805 at ff_hot (counts of the notes in the
+sweeps' logs).
+
+Why a continued point fails is not shown. ngspice starts each point of a .dc from a linear
+extrapolation of the two points before (its device models predict their terminal voltages with the
+ratio of the last two steps, which is 1 in a sweep), and every code moves bit lines by a full swing,
+often back the way they came. A sweep that visits each code three times, with the bits a function of
+a third of the swept value, fell back at 3 of codes 0 to 40 against 9, but its extra points cost
+nearly as many iterations (6562 against 7468), and with two visits 6904; it was not taken further.
+
+
+CPU time of CI and the load of the machine
+------------------------------------------
+
+The CPU time of one ngspice run moves with the load of the machine and between hours. The upward
+sweep of CI's tt sample 1 (deck of b78abfe) took 83.5 s of user time alone, and 96, 132 and 116 s
+beside 3, 5 and 7 glitch runs; the same deck had taken 55 s an hour earlier beside six other
+sweeps. In CI the linearity bench counts its own ngspice CPU time: 100 CPU-minutes over its forty
+runs on 5ac076f, with up to ten simulations at a time, against 91 on b78abfe, with eight, although
+the sweeps of 5ac076f fell back to gmin stepping 16 % less often; ss_cold sample 9 took 216 s in CI
+against 126 s beside three other runs. CI's CPU-minutes (user and system time of .ci/run) carry that
+spread, so a change of a few per cent between two CI runs is not a change of the work.
+
+`make test` now gives the converter's configuration every core and the block configurations a
+quarter more, where the converter had three quarters before, so no core waits once the blocks'
+runs have ended (about a third of the way through). 5ac076f also listed the glitch, function and
+step benches first in signoff/withstanddac.toml, so that the long runs would start first, but
+signoff started the benches in the order of the rows of the locked limits (function and linearity
+first, glitch after the supply and step runs), so the list is back in its former order.
