@@ -1257,7 +1257,7 @@ spread, so a change of a few per cent between two CI runs is not a change of the
 
 `make test` now gives the converter's configuration every core and the block configurations a
 quarter more, where the converter had three quarters before, so no core waits once the blocks'
-runs have ended (about a third of the way through). 5ac076f also listed the glitch, function and
+runs have ended (17 minutes into the converter's 28 in the run of 5ac076f). 5ac076f also listed the glitch, function and
 step benches first in signoff/withstanddac.toml, so that the long runs would start first, but
 signoff started the benches in the order of the rows of the locked limits (function and linearity
 first, glitch after the supply and step runs), so the list is back in its former order.
