@@ -406,8 +406,8 @@ Both install the Python packages of requirements.txt first. `make logic` places 
 logic through the stock OpenROAD flow and types its netlist into SPICE. `make test` draws the
 three blocks, runs pytest on the extractors, the model, the logic netlist typer, the logic bench,
 the flow reader, the datasheet generator and the placement of the drawn blocks, then `signoff run`
-on the converter's configuration beside the three drawn blocks' own, which run one after another
-on a quarter of the cores while the converter's takes the rest (each into its own log in build/,
+on the converter's configuration, which takes every core, beside the three drawn blocks' own, which
+run one after another on a quarter of the cores more (each into its own log in build/,
 printed when all have ended), and last builds the datasheet from those runs into build/datasheet.
 .ci/run then prints signoff/pending.
 `make datasheet` writes doc/datasheet.rst and its plots from the runs in build/signoff (or
