@@ -35,7 +35,7 @@ a buf_8 so that the switch drivers see sharp edges of equal delay in both direct
 ## Results
 
 The figures below are printed in spec/table.md by `signoff run signoff/withstanddac.toml`
-(signoff 1.6c), run by .ci/run on a clean clone of commit b78abfe on 2026-12-26, at tt, ss_cold,
+(signoff 1.6c), run by .ci/run on a clean clone of commit 66366d5 on 2026-12-26, at tt, ss_cold,
 ss_hot and ff_hot with ten mismatch samples where a row has them. The three drawn blocks, the core
 (unit cells, ladder and switch pairs), the output stage and the boost amplifier, are simulated as
 extracted from their layouts, with capacitance only, and the bias generator, the drivers and the
@@ -58,8 +58,8 @@ leaves the converter 0.48 dB. doc/datasheet.rst is generated from this run by `m
 | Full-scale current shift over 1.62 to 1.98 V | at most 0.5 | 0.10548 | LSB | ff_hot temp=85 | 0.038088 | 0.10548 | met on the schematic |
 | Full-scale to reference current ratio drift, -40 to 85 C | at most 1 | 0.21078 | % | ff_hot | 0.046114 | 0.21078 | met on the schematic |
 | Full-scale step up, settled to 0.5 LSB, from the clock edge | at most 10 | 7.4611 | ns | ss_hot | 6.1323 | 7.4611 | met on the schematic |
-| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 7.1396 | ns | ss_hot | 5.766 | 7.1396 | met on the schematic |
-| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 13.831 | pV·s | ff_hot | 9.1498 | 13.831 | met on the schematic |
+| Full-scale step down, settled to 0.5 LSB, from the clock edge | at most 10 | 7.1396 | ns | ss_hot | 5.7661 | 7.1396 | met on the schematic |
+| Midscale glitch area at the load, 127 to 128 and back | at most 15 | 13.866 | pV·s | ff_hot | 9.1753 | 13.866 | met on the schematic |
 | Power at code 255 with the 50 MHz clock running, output current included | at most 9 | 8.0039 | mW | tt | 8.0039 | 8.0039 | met on the schematic |
 | Power-up, from the start of the supply ramp until a code that splits the ladder is within 0.5 LSB | at most 1000 | 619.75 | ns | ss_cold | 490.05 | 619.75 | met on the schematic |
 | Boost amplifier loop phase margin, worst of codes 0 and 255 | at least 45 | 65.665 | deg | ff_hot | 65.665 | 76.568 | met on the schematic |
@@ -83,7 +83,7 @@ bus's 750 uA standing sink, which flows into iout at every code.
 | Low-frequency loop gain, worse of codes 0 and 255, loop_gain_db (dB) | 75.2 | 73.3 | 72.6 | 74.3 | loop |
 | Loop crossover at code 255 and code 0 (MHz) | 124, 143 | 121, 158 | 99, 114 | 114, 134 | loop |
 | Error 5 ns after the clock edge, worse step, error_5ns_lsb (LSB) | | 0.255 | 1.55 | | step |
-| Skew of the thermometer current after the ladder current, 127 to 128 and back, skew_up_ps and skew_down_ps (ps) | -17, -21 | +2, -7 | -6, -22 | -25, -23 | glitch |
+| Skew of the thermometer current after the ladder current, 127 to 128 and back, skew_up_ps and skew_down_ps (ps) | -17, -23 | +1, -9 | -8, -23 | -26, -25 | glitch |
 | Output current noise density at 1 MHz, code 128, ten samples, noise_pa_rthz (pA/√Hz, .noise estimate) | 195 to 198 | 190 to 194 | 196 to 199 | 199 to 202 | linearity |
 
 Power-up is now taken at code 128, which splits the ladder, so it includes the start of the boost
@@ -99,40 +99,52 @@ output stage and the amplifier drawn).
 
 ## Cost of CI
 
-.ci/run on a clean clone of b78abfe, with HOME an empty folder and CI=true, took 42 min 59 s of
-wall time on 8 cores and 248.8 CPU-minutes (user and system time of the whole run, /usr/bin/time
--v), against the aim of 30 min and 150 CPU-minutes and the bound of 174, which it misses by 13 min
-and 98.8 CPU-minutes (signoff/pending). Another simulation of this work shared the machine for the
-run's first six minutes, while it drew, tested and routed. Two changes saved most of what the
-run had cost before: the static decks continue each .dc from the point before instead of solving
-every code from scratch by gmin stepping (Design notes, Continued static sweeps), and `make test`
-runs the drawn blocks' configurations beside the converter's. .ci/run on f3c978e, with those
-changes but the output stage and the amplifier still schematics, took 32 min 19 s and 185.5
-CPU-minutes, and on 3d40c59, before them, 58 min 11 s and 342 CPU-minutes, both alone on this
-machine; b3a094b had taken 43 min 50 s and 243 CPU-minutes on an earlier, faster one. Drawing the
-two blocks then added about a quarter to every run of the converter, whose netlist now carries
-their fingers and wiring, and the output stage's own configuration adds two step runs. The minutes
-by bench below are the run folders' file times (from the deck written to the log's last line),
-summed over the runs of b78abfe; with eight simulations on eight cores an ngspice run takes about
-twice the CPU time that it takes alone.
+.ci/run on a clean clone of 66366d5, with HOME an empty folder and CI=true, took 38 min 36 s of
+wall time on 8 cores and 275.6 CPU-minutes (user and system time of the whole run, /usr/bin/time
+-v), alone on the machine, against the aim of 30 min and 150 CPU-minutes and the bound of 174,
+which it misses by 8.6 min and 125.6 CPU-minutes, 101.6 over the bound (signoff/pending). The run on
+5ac076f, an hour earlier, with the same circuits, benches and settings, took 29 min 41 s and 209.5
+CPU-minutes. Both runs did the same work (the same 1495 fallbacks to gmin stepping in the linearity
+sweeps, every figure the same), but the linearity bench's own count of its ngspice CPU time was 130.7
+minutes in the second and 99.9 in the first: the machine ran about 30 % slower for the same
+simulations (Design notes, CPU time of CI and the load of the machine), so these figures carry that
+spread. b78abfe, before the changes below, took 42 min 59 s and 248.8 CPU-minutes; f3c978e, before
+the output stage and the amplifier were drawn, 32 min 19 s and 185.5; 3d40c59, before the static
+decks continued their sweeps, 58 min 11 s and 342.
+
+Since b78abfe:
+
+- the glitch, function, step and power decks and the linearity bench's step deck factor the matrix
+  with KLU, which gave the same figures in 30 to 40 % less CPU (Design notes, Sparse solver of the
+  transient benches);
+- the glitch bench takes a 20 ps maximum step, whose figures lie within 0.3 % of a 5 ps run at
+  ff_hot, as the 10 ps default's do (same section);
+- the static linearity deck sweeps from code 255 down, which fell back to gmin stepping at 1495
+  codes of CI's forty sweeps against 1789 upward (Design notes, Direction of the static sweep);
+- the converter's configuration takes every core, with the block configurations on a quarter of
+  the cores more.
+
+The minutes by bench below are the run folders' file times (from the deck written to the log's last
+line), summed over the runs of 66366d5; they count the time that a run spent on the machine, which
+is its CPU time only where it had a core of its own.
 
 | Bench | Runs | Minutes | Each |
 |---|---|---|---|
-| linearity (withstanddac), sweep and model | 40 | 91.9 | 2.3 |
-| glitch | 4 | 60.0 | 15.0 |
-| function | 4 | 41.3 | 10.3 |
-| step (withstanddac) | 2 | 17.0 | 8.5 |
-| step (out_stage) | 2 | 14.4 | 7.2 |
-| linearity (core), with its two faults | 12 | 15.3 | 1.3 |
+| linearity (withstanddac), sweep and model | 40 | 158.8 | 4.0 |
+| function | 4 | 49.5 | 12.4 |
+| glitch | 4 | 35.1 | 8.8 |
+| linearity (core), with its two faults | 12 | 30.2 | 2.5 |
+| step (withstanddac) | 2 | 17.2 | 8.6 |
+| step (out_stage) | 2 | 16.1 | 8.1 |
 | power | 1 | 4.3 | 4.3 |
-| tempco, supply, flow, loop (both configurations), logic, decoder fault | 27 | 6.5 | |
+| tempco, supply, flow, loop (both configurations), logic, decoder fault | 27 | 9.4 | |
 
-The clocked benches hold most of the cost: the glitch, function and step benches run the whole
-converter with the routed logic's transistor-level cells, and the glitch bench keeps the default
-maximum step of 10 ps over its 332 ns, because no larger one leaves its skews within 1 % (Design
-notes, Maximum time step of the clocked benches). In the static sweep one code in nine (tt) to one
-in four (ss_cold) still falls back to gmin stepping, after each thermometer carry at tt and every
-two to four codes at ss_cold.
+The linearity bench holds most of the cost. One code in 25 (ss_hot) to one in three (ff_hot) of its
+downward sweeps still falls back to gmin stepping, and each fallback solves the whole converter from
+scratch by gmin stepping (codes 0 to 40 upward at ss_cold, sample 9: 9 fallbacks and 7468 Newton
+iterations in all). Why a continued code fails is not shown (Design notes, Direction of the static
+sweep). The clocked benches follow: the function, glitch and step benches run the whole converter
+with the routed logic's transistor-level cells over 332 ns (step, glitch) and 1692 ns (function).
 
 The crossings of the specification's ranges that the locked corners leave out (slow process with
 low passives, fast process hot at low supply, fast process with high passives, and the two skewed
@@ -216,7 +228,7 @@ doc/layout_boost_amp.png shows it.
 ### Checks
 
 Each drawn block has its own configuration of kind analog, which simulates that block extracted and
-the others as schematics. The run of .ci/run on a clean clone of b78abfe gave SIGNOFF PASS on all
+the others as schematics. The run of .ci/run on a clean clone of 66366d5 gave SIGNOFF PASS on all
 three:
 
 | Check | dac_core (signoff/core.toml) | out_stage (signoff/out_stage.toml) | boost_amp (signoff/boost_amp.toml) |
