@@ -1253,7 +1253,11 @@ sweeps. In CI the linearity bench counts its own ngspice CPU time: 100 CPU-minut
 runs on 5ac076f, with up to ten simulations at a time, against 91 on b78abfe, with eight, although
 the sweeps of 5ac076f fell back to gmin stepping 16 % less often; ss_cold sample 9 took 216 s in CI
 against 126 s beside three other runs. CI's CPU-minutes (user and system time of .ci/run) carry that
-spread, so a change of a few per cent between two CI runs is not a change of the work.
+spread, so a change of a few per cent between two CI runs is not a change of the work. Two CI runs
+an hour apart on the same circuits and benches (5ac076f and 66366d5, whose later commits changed only
+the order of the bench list, which signoff does not follow, and documents) gave the same figures
+and the same 1495 fallbacks, and took 29 min 41 s and 209.5 CPU-minutes, then 38 min 36 s and 275.6;
+the linearity bench counted 99.9 and 130.7 CPU-minutes of ngspice.
 
 `make test` now gives the converter's configuration every core and the block configurations a
 quarter more, where the converter had three quarters before, so no core waits once the blocks'
