@@ -139,12 +139,13 @@ is its CPU time only where it had a core of its own.
 | power | 1 | 4.3 | 4.3 |
 | tempco, supply, flow, loop (both configurations), logic, decoder fault | 27 | 9.4 | |
 
-The linearity bench holds most of the cost. One code in 25 (ss_hot) to one in three (ff_hot) of its
-downward sweeps still falls back to gmin stepping, and each fallback solves the whole converter from
-scratch by gmin stepping (codes 0 to 40 upward at ss_cold, sample 9: 9 fallbacks and 7468 Newton
-iterations in all). Why a continued code fails is not shown (Design notes, Direction of the static
-sweep). The clocked benches follow: the function, glitch and step benches run the whole converter
-with the routed logic's transistor-level cells over 332 ns (step, glitch) and 1692 ns (function).
+The linearity bench holds the largest share of the cost, about half of the run folder minutes. One
+code in 25 (ss_hot) to one in three (ff_hot) of its downward sweeps still falls back to gmin
+stepping, and each fallback solves the whole converter from scratch by gmin stepping (codes 0 to 40
+upward at ss_cold, sample 9: 9 fallbacks and 7468 Newton iterations in all). Why a continued code
+fails is not shown (Design notes, Direction of the static sweep). The clocked benches follow: the
+function, glitch and step benches run the whole converter with the routed logic's transistor-level
+cells over 332 ns (step, glitch) and 1692 ns (function).
 
 The crossings of the specification's ranges that the locked corners leave out (slow process with
 low passives, fast process hot at low supply, fast process with high passives, and the two skewed
