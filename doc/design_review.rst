@@ -345,3 +345,8 @@ stands in the pending list of signoff/pending.
        name) in the device module and in every block script.
      - tests/test_layout_repeat.py draws each block under two hash seeds and compares the merged
        geometry layer by layer; it fails on the set order restored
+   * - R38
+     - major
+     - The datasheet let d[7:0] change at clk's pin edge; 127 to 128 can then convert as 96.
+     - Counted from the clock's mean arrival at the registers, 0.16 to 0.42 ns later.
+     - the flow's hold paths from d[7:0]

@@ -274,7 +274,7 @@ every legalisation, because its npc layer breaks npc.2 beside some cells.
 |---|---|---|
 | clk | 20 ns | Update clock |
 | Derate | 0.95 early, 1.05 late, on cells and nets | On-chip variation |
-| d[7:0] input delay | 10 ns max, 0 min | Launched by the chip's own registers on the same edge |
+| d[7:0] input delay | 10 ns max, 0 min | Launched by the chip's own registers on the same edge, counted from the clock's mean arrival at the registers |
 | t, b output delay | 17 ns max, 0 min | The outputs reach the switch drivers within 3 ns of the edge |
 | t, b load | 10 fF | One switch driver input and its wire |
 | Drivers | buf_4 on clk, buf_2 on rst_n and d | As in the converter's benches |
