@@ -1257,7 +1257,9 @@ spread, so a change of a few per cent between two CI runs is not a change of the
 an hour apart on the same circuits and benches (5ac076f and 66366d5, whose later commits changed only
 the order of the bench list, which signoff does not follow, and documents) gave the same figures
 and the same 1495 fallbacks, and took 29 min 41 s and 209.5 CPU-minutes, then 38 min 36 s and 275.6;
-the linearity bench counted 99.9 and 130.7 CPU-minutes of ngspice.
+the linearity bench counted 99.9 and 130.7 CPU-minutes of ngspice. A third, on 0edb743, which changed
+documents alone, gave the same figures and fallbacks in 51 min 2 s and 369.7 CPU-minutes, with 180.9
+CPU-minutes of ngspice in the linearity bench.
 
 `make test` now gives the converter's configuration every core and the block configurations a
 quarter more, where the converter had three quarters before, so no core waits once the blocks'

@@ -99,16 +99,16 @@ output stage and the amplifier drawn).
 
 ## Cost of CI
 
-.ci/run on a clean clone of 66366d5, with HOME an empty folder and CI=true, took 38 min 36 s of
-wall time on 8 cores and 275.6 CPU-minutes (user and system time of the whole run, /usr/bin/time
+.ci/run on a clean clone of 0edb743, with HOME an empty folder and CI=true, took 51 min 2 s of
+wall time on 8 cores and 369.7 CPU-minutes (user and system time of the whole run, /usr/bin/time
 -v), alone on the machine, against the aim of 30 min and 150 CPU-minutes and the bound of 174,
-which it misses by 8.6 min and 125.6 CPU-minutes, 101.6 over the bound (signoff/pending). The run on
-5ac076f, an hour earlier, with the same circuits, benches and settings, took 29 min 41 s and 209.5
-CPU-minutes. Both runs did the same work (the same 1495 fallbacks to gmin stepping in the linearity
-sweeps, every figure the same), but the linearity bench's own count of its ngspice CPU time was 130.7
-minutes in the second and 99.9 in the first: the machine ran about 30 % slower for the same
-simulations (Design notes, CPU time of CI and the load of the machine), so these figures carry that
-spread. b78abfe, before the changes below, took 42 min 59 s and 248.8 CPU-minutes; f3c978e, before
+which it misses by 21.0 min and 219.7 CPU-minutes, 195.7 over the bound (signoff/pending). It did
+the same work as the runs on 66366d5 (38 min 36 s, 275.6 CPU-minutes) and 5ac076f (29 min 41 s,
+209.5), whose circuits, benches and settings it shares: the same 1495 fallbacks to gmin stepping in
+the linearity sweeps and every figure the same. The linearity bench's own count of its ngspice CPU
+time was 180.9 minutes, against 130.7 and 99.9: the machine ran 1.4 to 1.8 times slower for the
+same simulations (Design notes, CPU time of CI and the load of the machine), so these figures carry
+that spread. b78abfe, before the changes below, took 42 min 59 s and 248.8 CPU-minutes; f3c978e, before
 the output stage and the amplifier were drawn, 32 min 19 s and 185.5; 3d40c59, before the static
 decks continued their sweeps, 58 min 11 s and 342.
 
