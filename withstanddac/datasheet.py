@@ -387,8 +387,8 @@ its registers, 0.16 ns (fast corner) to 0.42 ns (slow corner) after the rising e
 and has settled 10 ns after that edge (half the period), and to deliver its outputs to the switch
 drivers within 3 ns of the edge, at the slow and fast corners with a 5 % derate (flow/dac_logic.sdc;
 the two figures are the clock path to the register nearest that mean, less the clk pin's own
-arrival, in the hold paths from d[7:0] of 6_corner_paths.rpt, the flow's report from `signoff sim
-signoff/withstanddac.toml flow --corner tt`). A code that changes at d[7:0] sooner after the edge at
+arrival, in the hold paths from d[7:0] of 6_corner_paths.rpt, the flow's static timing of the routed
+logic with its extracted wiring from `signoff sim signoff/withstanddac.toml flow --corner tt`). A code that changes at d[7:0] sooner after the edge at
 the pin can be captured partly old and partly new, and is then converted wrongly for one period.
 rst_n low forces code 0 at once, without a clock. Its release is
 taken up by a two-register synchroniser, so the output registers leave reset on the second rising
