@@ -1257,9 +1257,11 @@ spread, so a change of a few per cent between two CI runs is not a change of the
 an hour apart on the same circuits and benches (5ac076f and 66366d5, whose later commits changed only
 the order of the bench list, which signoff does not follow, and documents) gave the same figures
 and the same 1495 fallbacks, and took 29 min 41 s and 209.5 CPU-minutes, then 38 min 36 s and 275.6;
-the linearity bench counted 99.9 and 130.7 CPU-minutes of ngspice. A third, on 0edb743, which changed
-documents alone, gave the same figures and fallbacks in 51 min 2 s and 369.7 CPU-minutes, with 180.9
-CPU-minutes of ngspice in the linearity bench.
+the linearity bench counted 99.9 and 130.7 CPU-minutes of ngspice. Two more, on 0edb743 and a658c99,
+whose commits changed documents alone, made the same 1495 fallbacks and took 51 min 2 s and 369.7
+CPU-minutes, then 49 min 4 s and 360.1, with 180.9 and 181.2 CPU-minutes of ngspice in the linearity
+bench; the datasheet that a658c99's run generated differs from the one of 66366d5's run only in the
+line that names the commit, and its plots are the same byte for byte.
 
 `make test` now gives the converter's configuration every core and the block configurations a
 quarter more, where the converter had three quarters before, so no core waits once the blocks'

@@ -99,16 +99,18 @@ output stage and the amplifier drawn).
 
 ## Cost of CI
 
-.ci/run on a clean clone of 0edb743, with HOME an empty folder and CI=true, took 51 min 2 s of
-wall time on 8 cores and 369.7 CPU-minutes (user and system time of the whole run, /usr/bin/time
+.ci/run on a clean clone of a658c99, with HOME an empty folder and CI=true, took 49 min 4 s of
+wall time on 8 cores and 360.1 CPU-minutes (user and system time of the whole run, /usr/bin/time
 -v), alone on the machine, against the aim of 30 min and 150 CPU-minutes and the bound of 174,
-which it misses by 21.0 min and 219.7 CPU-minutes, 195.7 over the bound (signoff/pending). It did
-the same work as the runs on 66366d5 (38 min 36 s, 275.6 CPU-minutes) and 5ac076f (29 min 41 s,
-209.5), whose circuits, benches and settings it shares: the same 1495 fallbacks to gmin stepping in
-the linearity sweeps and every figure the same. The linearity bench's own count of its ngspice CPU
-time was 180.9 minutes, against 130.7 and 99.9: the machine ran 1.4 to 1.8 times slower for the
-same simulations (Design notes, CPU time of CI and the load of the machine), so these figures carry
-that spread. b78abfe, before the changes below, took 42 min 59 s and 248.8 CPU-minutes; f3c978e, before
+which it misses by 19.1 min and 210.1 CPU-minutes, 186.1 over the bound (signoff/pending). The
+commits since 66366d5 change documents alone, and the circuits, benches and settings are those of
+66366d5 (38 min 36 s, 275.6 CPU-minutes) and 5ac076f (29 min 41 s, 209.5). The run made the same
+1495 fallbacks to gmin stepping in the linearity sweeps, and the datasheet it generated differs from
+doc/datasheet.rst, made from 66366d5's run, only in the line that names the commit, its plots byte
+for byte the same; a run on 0edb743 took 51 min 2 s and 369.7 CPU-minutes. The linearity bench's own
+count of its ngspice CPU time was 181.2 minutes (180.9 on 0edb743), against 130.7 on 66366d5 and
+99.9 on 5ac076f: the machine ran 1.4 to 1.8 times slower for the same simulations (Design notes, CPU
+time of CI and the load of the machine), so these figures carry that spread. b78abfe, before the changes below, took 42 min 59 s and 248.8 CPU-minutes; f3c978e, before
 the output stage and the amplifier were drawn, 32 min 19 s and 185.5; 3d40c59, before the static
 decks continued their sweeps, 58 min 11 s and 342.
 
